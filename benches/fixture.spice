@@ -1,0 +1,38 @@
+* CENOTA ladder fixture shared by the benches
+
+.include ../spice/cenota.spice
+
+* SUPPLY
+* each bench drives vsupply itself; 10 ohm source impedance
+rsup vsupply vdd 10
+vgnd vss 0 0
+
+* REFERENCES
+* vcm through 10 kohm, iref 1 uA from the SoC source with 100 Mohm in parallel
+vvcm vcmsource 0 dc {vdd/2}
+rvcm vcmsource vcm 10k
+iiref vdd iref dc 1u
+riref vdd iref 100meg
+ven en 0 dc {vdd}
+vcode0 code0 0 dc 0
+vcode1 code1 0 dc 0
+vcode2 code2 0 dc 0
+
+* INPUT
+* one differential source, split about vcm; the preamplifier gives 10 kohm and 10 pF per side
+vdrive drive 0 dc 0 ac 1
+einp inpsource vcmsource drive 0 0.5
+einn innsource vcmsource drive 0 -0.5
+rsp inpsource inp 10k
+rsn innsource inn 10k
+csp inp vss 10p
+csn inn vss 10p
+
+* FILTER
+xdut vdd vss inp inn outp outn vcm iref en code0 code1 code2 cenota
+
+* LOAD AND PROBE
+* 0.5 pF per side of ADC driver input; eout only reads the differential output
+cloadp outp vss 0.5p
+cloadn outn vss 0.5p
+eout outd 0 outp outn 1
