@@ -5,8 +5,9 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := cenota_buffer cenota_array cenota_outstage cenota_cmfb cenota_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+BLOCKS := buffer outstage array cmfb bias
 
-.PHONY: all netlists sweep test clean
+.PHONY: all netlists sweep blocks unit signoff test clean
 
 all: netlists sweep
 
@@ -16,7 +17,33 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $<
-	@test -s $@ && grep -q '^\.subckt $*' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# typical code sweep, eight cutoffs
+sweep: netlists
+	signoff sim signoff/cenota.toml sweep --corner tt
+
+# block benches at tt
+blocks: netlists
+	@mkdir -p build/blocks
+	@for block in $(BLOCKS); do \
+	  mkdir -p build/blocks/$$block; cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/blocks/$$block/; \
+	  ( cd build/blocks/$$block && ngspice -b $(CURDIR)/benches/blocks/$${block}_tb.sp > ../$$block.log 2>&1 ) \
+	    || { echo "block bench $$block failed, see build/blocks/$$block.log"; exit 1; }; \
+	  echo "== $$block"; grep -E '^[a-z][a-z0-9_]* = ' build/blocks/$$block.log; \
+	done
+
+unit:
+	python3 tests/run.py
+
+signoff: netlists
+	signoff run signoff/cenota.toml
+
+test: netlists
+	python3 tests/run.py
+	signoff run signoff/cenota.toml
+	@echo "== signoff/pending"; cat signoff/pending
+	@cat build/tests.summary
 
 clean:
 	rm -rf build

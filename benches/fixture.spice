@@ -19,10 +19,12 @@ vcode1 code1 0 dc 0
 vcode2 code2 0 dc 0
 
 * INPUT
-* one differential source, split about vcm; the preamplifier gives 10 kohm and 10 pF per side
+* one differential source, split about the preamplifier's common mode (vdd/2)
+* the preamplifier gives 10 kohm and 10 pF per side
 vdrive drive 0 dc 0 ac 1
-einp inpsource vcmsource drive 0 0.5
-einn innsource vcmsource drive 0 -0.5
+vincm incm 0 dc {vdd/2}
+einp inpsource incm drive 0 0.5
+einn innsource incm drive 0 -0.5
 rsp inpsource inp 10k
 rsn innsource inn 10k
 csp inp vss 10p

@@ -136,11 +136,12 @@ echo "@@ inoise_uvrms = $&total"
     "psrr": """
 ac lin 1 100 100
 let fromsignal = mag(v(outd))
+set signal = "$&fromsignal"
 alter vdrive acmag = 0
 alter vsup acmag = 1
 ac lin 1 100 100
 let fromsupply = mag(v(outd))
-let rejection = db(fromsignal/fromsupply)
+let rejection = db($signal/fromsupply)
 echo "@@ psrr_db = $&rejection"
 """,
     "distortion": """

@@ -1,0 +1,47 @@
+* One CENOTA OTA fed by the bias block, outputs held at vcm through ammeters
+
+.include ../spice/cenota_ota.spice
+.include ../build/xschem/cenota_bias.spice
+
+* SUPPLY AND REFERENCES
+rsup vsupply vdd 10
+vgnd vss 0 0
+vvcm vcmsource 0 dc {vdd/2}
+rvcm vcmsource vcm 10k
+iiref vdd iref dc 1u
+riref vdd iref 100meg
+ven en 0 dc {vdd}
+vcode0 b0 0 dc {vdd*(code - 2*floor(code/2))}
+vcode1 b1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 b2 0 dc {vdd*floor(code/4)}
+
+* BIAS
+* the eleven other outputs feed the ibias diodes of the OTAs that are not simulated
+xbias vdd vss iref en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
+xload1 ib1 ib1 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload2 ib2 ib2 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload3 ib3 ib3 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload4 ib4 ib4 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload5 ib5 ib5 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload6 ib6 ib6 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload7 ib7 ib7 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload8 ib8 ib8 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload9 ib9 ib9 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload10 ib10 ib10 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload11 ib11 ib11 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+
+* INPUT
+* preamplifier at vcm through 10 kohm and 10 pF per side
+vdrive drive 0 dc 0 ac 0
+einp inpsource vcmsource drive 0 0.5
+einn innsource vcmsource drive 0 -0.5
+rsp inpsource inp 10k
+rsn innsource inn 10k
+csp inp vss 10p
+csn inn vss 10p
+
+* OTA
+* the outputs are held at the reference and read as currents; the sense inputs see them
+xota vdd vss inp inn outp outn outp outn vcm ib0 b0 b1 b2 cenota_ota
+voutp outp vcmsource dc 0
+voutn outn vcmsource dc 0

@@ -1,0 +1,72 @@
+import os
+import pathlib
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = pathlib.Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def run_trim(kind, gnom, vdd="3.3", temp="27", netlist=None):
+    """trim.py on the behavioural stand-in ladder, as signoff would call it."""
+    folder = pathlib.Path(tempfile.mkdtemp(prefix="trimtest"))
+    header = folder / "header.spice"
+    header.write_text(f".lib {MODELS}/cornerCAP.lib cap_typ\n.temp {temp}\n.param vdd={vdd}\n")
+    if netlist is None:
+        netlist = folder / "cells.spice"
+        netlist.write_text((CASES / "standin_cells.spice.in").read_text().replace("GNOM", gnom))
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd, SIGNOFF_TEMP=temp)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py"), kind],
+                            env=environment, capture_output=True, text=True, cwd=ROOT)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+class TrimSearch(unittest.TestCase):
+    def test_picks_code_above_target(self):
+        # 20 nS: code 3 gives about 234 Hz and code 4 about 264 Hz, 264 is nearer 249 in log ratio
+        result, figures = run_trim("trim", "20n")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures["code"], 4)
+        self.assertAlmostEqual(figures["cutoff_hz"], 250 * 1.057, delta=0.02 * 264)
+        self.assertAlmostEqual(figures["gain_db"], 0.0, delta=0.1)
+        self.assertGreater(figures["atten_db"], 50)
+
+    def test_picks_code_below_target(self):
+        # 21 nS: code 3 gives about 246 Hz and code 4 about 277 Hz
+        result, figures = run_trim("trim", "21n")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures["code"], 3)
+        self.assertAlmostEqual(figures["cutoff_hz"], 262.5 * 0.938, delta=0.02 * 246)
+
+    def test_conditions_follow_signoff(self):
+        # the stand-in has no supply or temperature dependence, so only the op moves
+        result, figures = run_trim("psrr", "20n", vdd="3.0", temp="0")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures["code"], 4)
+        self.assertIn("psrr_db", figures)
+        self.assertLess(figures["cm_err_mv"], 20)
+
+    def test_missing_environment_fails(self):
+        environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+        result = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py"), "trim"],
+                                env=environment, capture_output=True, text=True, cwd=ROOT)
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("not set", result.stderr)
+
+    def test_broken_netlist_fails(self):
+        result, figures = run_trim("trim", "20n", netlist=CASES / "figures_good.log")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(figures, {})
+
+
+if __name__ == "__main__":
+    unittest.main()
