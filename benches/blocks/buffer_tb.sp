@@ -1,0 +1,121 @@
+cenota_buffer block testbench
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../../build/xschem/cenota_buffer.spice
+
+.param vsup=3.3
+.temp 27
+
+* SUPPLY AND LOCAL BIAS
+Vdd vdd 0 {vsup}
+Vdut vddb 0 {vsup}
+Iib 0 nbias 100n
+XMNB nbias nbias 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
+XMNP pbias nbias 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
+XMPB pbias pbias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 m=1
+
+* BUFFER UNDER TEST AND THE FAR END OF THE ARRAY
+Vin in 0 dc {vsup/2} ac 1
+Vfar far 0 {vsup/2}
+Xbuf vddb 0 in out gp gn nbias pbias cenota_buffer
+Xfar vdd 0 far outfar gpfar gnfar nbias pbias cenota_buffer
+Rarr out outfar 331k
+Iout 0 out dc 0 ac 0
+
+* LOADS ON THE BUFFER NODES
+Ccmfb out 0 0.3p
+Ccmfbfar outfar 0 0.3p
+XMCP copyp gp vdd vdd sg13_hv_pmos w=4u l=10u ng=1 m=1
+XMCN copyn gn 0 0 sg13_hv_nmos w=4u l=10u ng=1 m=1
+Vcopyp copyp 0 {vsup-1.0}
+Vcopyn copyn 0 0.8
+
+.options reltol=1e-4 method=gear
+
+.control
+set num_threads=1
+
+* STANDBY
+op
+let value = 1e9 * (@n.xbuf.xm5.nsg13_hv_pmos[ids] + @n.xbuf.xm6.nsg13_hv_nmos[ids]) / 2
+set isb_na = $&value
+let value = 1e9 * @n.xbuf.xm1.nsg13_hv_nmos[ids]
+set ib_na = $&value
+let value = -1e9 * i(Vdut)
+set ibuf_na = $&value
+let value = 1e9 * (@n.xbuf.xm5.nsg13_hv_pmos[ids] - @n.xbuf.xm6.nsg13_hv_nmos[ids])
+set offset_na = $&value
+
+* TRANSFER, CODE 7 AND CODE 0
+ac dec 40 1 100meg
+meas ac gain find vdb(out) at=10
+meas ac top max vdb(out)
+meas ac corner when vdb(out)=gain-3
+let value = top - gain
+set peaking_db = $&value
+set gain_db = $&gain
+let value = corner / 1e3
+set bw_khz = $&value
+alter Rarr 731k
+ac dec 40 1 100meg
+meas ac gain find vdb(out) at=10
+meas ac top max vdb(out)
+let value = top - gain
+set peaking_code0_db = $&value
+alter Rarr 331k
+
+* OUTPUT RESISTANCE
+alter Vin acmag=0
+alter Iout acmag=1
+ac dec 10 10 10k
+meas ac zhundred find vm(out) at=100
+meas ac zkilo find vm(out) at=1k
+let value = zhundred / 1e3
+set rout_kohm = $&value
+let value = zkilo / 1e3
+set rout_1k_kohm = $&value
+alter Vin acmag=1
+alter Iout acmag=0
+
+* INPUT BELOW RANGE
+alter Vin dc=0
+op
+let value = @n.xbuf.xm6.nsg13_hv_nmos[ids] / (1e-9 * $isb_na)
+set low_input_i6_ratio = $&value
+alter Vin dc=1.65
+
+* BIAS OFF
+alter Iib dc=0
+op
+let value = -1e9 * i(Vdut)
+set ioff_na = $&value
+alter Iib dc=100n
+
+* SUPPLY ENDS
+alterparam vsup=3.0
+reset
+op
+let value = 1e9 * (@n.xbuf.xm5.nsg13_hv_pmos[ids] + @n.xbuf.xm6.nsg13_hv_nmos[ids]) / 2
+set isb_3v0_na = $&value
+alterparam vsup=3.6
+reset
+op
+let value = 1e9 * (@n.xbuf.xm5.nsg13_hv_pmos[ids] + @n.xbuf.xm6.nsg13_hv_nmos[ids]) / 2
+set isb_3v6_na = $&value
+
+echo "isb_na = $isb_na"
+echo "ib_na = $ib_na"
+echo "ibuf_na = $ibuf_na"
+echo "offset_na = $offset_na"
+echo "gain_db = $gain_db"
+echo "bw_khz = $bw_khz"
+echo "peaking_db = $peaking_db"
+echo "peaking_code0_db = $peaking_code0_db"
+echo "rout_kohm = $rout_kohm"
+echo "rout_1k_kohm = $rout_1k_kohm"
+echo "low_input_i6_ratio = $low_input_i6_ratio"
+echo "ioff_na = $ioff_na"
+echo "isb_3v0_na = $isb_3v0_na"
+echo "isb_3v6_na = $isb_3v6_na"
+.endc
+.end

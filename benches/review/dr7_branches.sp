@@ -1,0 +1,54 @@
+* CENOTA DR-7: supply current of each block of one OTA, code 3 and code 7, en high and low
+
+.include models_tt.spice
+.include ../../spice/cenota_ota.spice
+.include ../../build/xschem/cenota_bias.spice
+.param code=3
+
+* SUPPLY AND REFERENCES
+vsup vdd 0 dc {vdd}
+vvcm vcm 0 dc {vdd/2}
+iiref vdd iref dc 1u
+ven en 0 dc {vdd}
+vcode0 b0 0 dc {vdd}
+vcode1 b1 0 dc {vdd}
+vcode2 b2 0 dc 0
+xbias vdd 0 iref en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
+xload1 ib1 ib1 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
+
+* ONE OTA, EACH BLOCK ON ITS OWN AMMETER
+vlocal vdd dlocal 0
+vbufp vdd dbufp 0
+vbufn vdd dbufn 0
+varray vdd darray 0
+vout vdd dout 0
+vcmfb vdd dcmfb 0
+XMNB ib0 ib0 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
+XMNP pbias ib0 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
+XMPB pbias pbias dlocal dlocal sg13_hv_pmos w=2u l=10u ng=1 m=1
+xbufp dbufp 0 vcm bufp gpp gnp ib0 pbias cenota_buffer
+xbufn dbufn 0 vcm bufn gpn gnn ib0 pbias cenota_buffer
+xarray darray 0 bufp bufn b0 b1 b2 ib0 pbias cenota_array
+xout dout 0 gpp gnp gpn gnn outp outn ib0 pbias cenota_outstage
+xcmfb dcmfb 0 outp outn vcm bufp bufn ib0 pbias cenota_cmfb
+voutp outp vcm 0
+voutn outn vcm 0
+
+.control
+set num_threads=1
+foreach state 0 1 2
+  if $state = 1
+    alter vcode2 dc = 3.3
+  end
+  if $state = 2
+    alter ven dc = 0
+  end
+  op
+  let total = i(vlocal) + i(vbufp) + i(vbufn) + i(varray) + i(vout) + i(vcmfb)
+  echo "state $state (0 code 3, 1 code 7, 2 en low), currents in A"
+  echo "  local $&i(vlocal) bufp $&i(vbufp) bufn $&i(vbufn) array $&i(varray)"
+  echo "  out $&i(vout) cmfb $&i(vcmfb) ota_total $&total"
+  echo "  supply source branch (bias block, one OTA, one load) $&i(vsup)"
+end
+.endc
+.end
