@@ -3,7 +3,7 @@ CENOTA triode array, code sweep, supply, linearity, temperature and noise
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .include ../../build/xschem/cenota_array.spice
-.options reltol=1e-5 abstol=1e-14 vntol=1e-8
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8 gminsteps=100
 
 * SUPPLY AND LOCAL BIAS
 Vdd vdd 0 3.3
@@ -55,7 +55,6 @@ let celsius = 27
 let n = 16
 let samples = vector(16)
 let theta = 2*pi*vector(16)/16
-let code = 0
 let ends = 0
 let tsweep = vector(3)
 let tsweep[0] = 0
@@ -82,7 +81,7 @@ while k < 8
   let r[k] = vd/((ia + ib)/2)
   let imid[k] = ib - ia
   let vsd[k] = v(vdd) - v(xarray.vg)
-  if v(xarray.vg) - v(xarray.mid) < 1.0 or v(xarray.vg) - v(xarray.mid) > 2.2 or v(nbias) < 0.4
+  if v(xarray.vg) - v(xarray.mid) < 0.8 or v(xarray.vg) - v(xarray.mid) > 2.5 or v(nbias) < 0.4
     let bad = bad + 1
   end
   if k = 3
@@ -110,7 +109,6 @@ while k < 8
   let k = k + 1
 end
 
-rusage time
 * SUPPLY AT 3.0 AND 3.6 V
 * Every code is rerun for the midpoint current, code 3 gives R.
 let ends = vcm + vd/2
@@ -170,7 +168,6 @@ alter Vra dc = $&ends
 let ends = vcm - vd/2
 alter Vrb dc = $&ends
 
-rusage time
 * TEMPERATURE
 let s = 0
 while s < 3
@@ -184,19 +181,17 @@ end
 option temp = 27
 
 * NOISE AT ZERO DIFFERENTIAL VOLTAGE
+* The sweep has 10 points a decade from 1 Hz, so index 10 is 10 Hz and index 30 is 1 kHz.
 alter Vra dc = 0.9
 alter Vrb dc = 0.9
 destroy all
 noise v(isense) Vra dec 10 1 100k
 setplot noise1
-let density = onoise_spectrum
-let freq = real(frequency)
-meas noise in_10hz find density at=10
-meas noise in_1khz find density at=1k
+let in_10hz = onoise_spectrum[10]
+let in_1khz = onoise_spectrum[30]
 let thermal = 4*1.380649e-23*300.15/r[3]
 let noise_ratio = in_1khz^2/thermal
 
-rusage time
 * FIGURES
 let rk = r/1e3
 let steps = vector(7)

@@ -28,7 +28,7 @@ Xout vdd 0 gpp gnp gpn gnn outp outn nbias pbias cenota_outstage
 Voutp outp 0 dc {vsup/2} ac 0
 Voutn outn 0 dc {vsup/2} ac 0
 Hsensep sensep 0 Voutp 1
-Hsensen sensen 0 Voutn 1
+Hsensed sensed sensep Voutn -1
 
 .options reltol=1e-4 method=gear
 
@@ -45,6 +45,8 @@ let value = -1e9 * i(Voutn)
 set imbalance_n_na = $&value
 let value = -1e9 * i(Vdd)
 set isupply_na = $&value
+let value = v(outp)
+set middle = $&value
 
 * TRANSCONDUCTANCE
 ac lin 1 10 10
@@ -73,6 +75,35 @@ set inoise_1hz_fa = $&value
 let value = 1e15 * onoise_spectrum[20]
 set inoise_100hz_fa = $&value
 
+* NOISE AT THE INPUT, 0.5 TO 250 HZ
+* The differential output current over the differential input, without the array and the CMFB.
+noise v(sensed) Vinp dec 20 0.5 250
+let value = 1e6 * inoise_total
+set noise_uv = $&value
+
+* SATURATION MARGIN AT THE ENDS OF THE OUTPUT SWING
+set margin = 10
+foreach level -0.25 0.25
+  let value = $middle + $level
+  alter Voutp dc = $&value
+  alter Voutn dc = $&value
+  op
+  foreach device xmcnp xmknp xmcnn xmknn
+    let value = abs(@n.xout.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xout.{$device}.nsg13_hv_nmos[vdss])
+    if value < $margin
+      set margin = $&value
+    end
+  end
+  foreach device xmcpp xmkpp xmcpn xmkpn
+    let value = abs(@n.xout.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xout.{$device}.nsg13_hv_pmos[vdss])
+    if value < $margin
+      set margin = $&value
+    end
+  end
+end
+let value = 1e3 * $margin
+set headroom_mv = $&value
+
 * SUPPLY ENDS
 alterparam vsup=3.0
 reset
@@ -95,6 +126,8 @@ echo "rout_p_gohm = $rout_p_gohm"
 echo "rout_n_gohm = $rout_n_gohm"
 echo "inoise_1hz_fa = $inoise_1hz_fa"
 echo "inoise_100hz_fa = $inoise_100hz_fa"
+echo "noise_uv = $noise_uv"
+echo "headroom_mv = $headroom_mv"
 echo "isupply_na = $isupply_na"
 .endc
 .end

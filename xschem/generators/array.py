@@ -1,0 +1,87 @@
+"""Types out the array leaf schematic."""
+import sys
+
+LH = "84u"
+out = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+count = {"l": 0}
+
+def label(x, y, net, flip):
+    count["l"] += 1
+    out.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{count['l']} lab={net}}}")
+
+def mos(kind, x, y, name, d, g, s, b, w, l):
+    out.append(f"C {{sg13g2_pr/sg13_hv_{kind}.sym}} {x} {y} 0 0 "
+               f"{{name={name} l={l} w={w} ng=1 m=1 model=sg13_hv_{kind} spiceprefix=X}}")
+    dy = -30 if kind == "nmos" else 30
+    label(x + 20, y + dy, d, 1)
+    label(x - 20, y, g, 0)
+    label(x + 20, y - dy, s, 1)
+    label(x + 20, y, b, 1)
+
+def cap(x, y, name, net, value):
+    out.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={value} spiceprefix=X}}")
+    label(x, y - 30, net, 1)
+    label(x, y + 30, "vss", 1)
+
+def text(x, y, s):
+    out.append(f"T {{{s}}} {x} {y} 0 0 0.2 0.2 {{}}")
+
+# ports, in subcircuit order
+for i, (sym, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("iopin", "ra"), ("iopin", "rb"),
+                                ("ipin", "b0"), ("ipin", "b1"), ("ipin", "b2"),
+                                ("ipin", "nbias"), ("ipin", "pbias")]):
+    out.append(f"C {{{sym}.sym}} -400 {i * 40} 0 0 {{name=p{i + 1} lab={net}}}")
+
+PITCH = 160
+# base units, 15 halves on each side of mid
+text(-200, -220, "ARRAY BASE")
+for i in range(15):
+    mos("nmos", i * PITCH, -100, f"MA{i + 1}", "ra", "vg", "mid", "vss", "0.3u", LH)
+    mos("nmos", i * PITCH, 60, f"MB{i + 1}", "mid", "vg", "rb", "vss", "0.3u", LH)
+text(15 * PITCH, -110, "unit half of the replica geometry, 15 units set R at code 0")
+
+# switched branches
+text(-200, 160, "CODE BRANCHES")
+n = 16
+for bit, units, y in ((0, 2, 240), (1, 4, 400)):
+    a, b = f"mid{bit}a", f"mid{bit}b"
+    for i in range(units):
+        mos("nmos", i * PITCH, y, f"MA{n}", "ra", "vg", a, "vss", "0.3u", LH)
+        mos("nmos", (i + 6) * PITCH, y, f"MB{n}", b, "vg", "rb", "vss", "0.3u", LH)
+        n += 1
+    mos("nmos", 11 * PITCH, y, f"MS{bit}", a, f"b{bit}", b, "vss", "1u", "1u")
+    text(11 * PITCH + 60, y + 30, "under 1% of the branch R at 3.0 V")
+
+# replica and IG
+text(-200, 560, "GATE REPLICA")
+for i in range(3):
+    mos("nmos", i * PITCH, 660, f"MR{i + 1}", "vg", "vg", "mid", "vss", "0.3u", LH)
+text(3 * PITCH - 100, 700, "three array halves, 0.48 V overdrive at 100 nA")
+mos("pmos", 4 * PITCH, 660, "MPG", "vg", "pbias", "vdd", "vdd", "2u", "10u")
+mos("nmos", 5 * PITCH, 660, "MNG", "mid", "nbias", "vss", "vss", "1u", "10u")
+text(4 * PITCH, 720, "unit sources, IG in and out of mid")
+
+# b2 extra current, 1.25 IG
+text(-200, 800, "B2 CURRENT")
+mos("nmos", 0, 920, "MN2R", "pmir", "nbias", "sw2", "vss", "1u", "40u")
+text(-60, 980, "1/4 unit keeps the b2 overhead at 25 nA")
+mos("pmos", PITCH, 920, "MP2D", "pmir", "pmir", "vdd", "vdd", "2u", "10u")
+for i in range(5):
+    mos("pmos", (i + 2) * PITCH, 920, f"MP2M{i + 1}", "vg", "pmir", "vdd", "vdd", "2u", "10u")
+text(2 * PITCH, 980, "5 units, extra IG of 1.25 x 100 nA sets the b2 gain")
+mos("nmos", 8 * PITCH, 920, "MN2S1", "mid", "nbias", "sw2", "vss", "1u", "10u")
+mos("nmos", 9 * PITCH, 920, "MN2S2", "mid", "nbias", "sw2", "vss", "1u", "40u")
+text(8 * PITCH, 980, "1 + 1/4 unit, returns the extra IG")
+mos("nmos", 10 * PITCH, 920, "MS2", "sw2", "b2", "vss", "vss", "1u", "1u")
+
+# wire load
+text(-200, 1060, "WIRE LOAD")
+for i, (net, value) in enumerate((("ra", "20f"), ("rb", "20f"), ("mid", "10f"), ("vg", "20f"))):
+    cap(i * PITCH, 1160, f"C{i + 1}", net, value)
+text(4 * PITCH, 1150, "estimated routing along the array")
+
+with open(sys.argv[1], "w") as handle:
+    handle.write("\n".join(out) + "\n")
+
+with open(sys.argv[1], "a") as handle:
+    handle.write("T {typed out by xschem/generators/array.py, edit the script and run it again} 0 -260 0 0 0.3 0.3 {}\n")
