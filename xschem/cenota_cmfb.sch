@@ -51,245 +51,185 @@ C {lab_pin.sym} 20 170 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l27 lab=x}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
 T {small gate area keeps the x pole near 70 kHz} -40 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 200 0 0 {name=MPXP1 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 200 0 0 {name=MPXP l=20u w=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 230 0 1 {name=l29 lab=cp}
 C {lab_pin.sym} 440 170 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 400 200 0 0 {name=l31 lab=x}
 C {lab_pin.sym} 440 200 0 1 {name=l32 lab=vdd}
-T {x4 copy, strong inversion for low gm} 380 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 200 0 0 {name=MPXP2 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 230 0 1 {name=l33 lab=cp}
+T {x4 copy in four fingers, strong inversion for low gm} 380 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 200 0 0 {name=MPXN l=20u w=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 230 0 1 {name=l33 lab=cn}
 C {lab_pin.sym} 860 170 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 820 200 0 0 {name=l35 lab=x}
 C {lab_pin.sym} 860 200 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 200 0 0 {name=MPXP3 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 230 0 1 {name=l37 lab=cp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 200 0 0 {name=MPY l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 230 0 1 {name=l37 lab=y}
 C {lab_pin.sym} 1280 170 0 1 {name=l38 lab=vdd}
-C {lab_pin.sym} 1240 200 0 0 {name=l39 lab=x}
+C {lab_pin.sym} 1240 200 0 0 {name=l39 lab=y}
 C {lab_pin.sym} 1280 200 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 200 0 0 {name=MPXP4 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 230 0 1 {name=l41 lab=cp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 200 0 0 {name=MPYZ l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 230 0 1 {name=l41 lab=z}
 C {lab_pin.sym} 1700 170 0 1 {name=l42 lab=vdd}
-C {lab_pin.sym} 1660 200 0 0 {name=l43 lab=x}
+C {lab_pin.sym} 1660 200 0 0 {name=l43 lab=y}
 C {lab_pin.sym} 1700 200 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 200 0 0 {name=MPXN1 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 230 0 1 {name=l45 lab=cn}
-C {lab_pin.sym} 2120 170 0 1 {name=l46 lab=vdd}
-C {lab_pin.sym} 2080 200 0 0 {name=l47 lab=x}
-C {lab_pin.sym} 2120 200 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MPXN2 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 430 0 1 {name=l49 lab=cn}
-C {lab_pin.sym} 20 370 0 1 {name=l50 lab=vdd}
-C {lab_pin.sym} -20 400 0 0 {name=l51 lab=x}
-C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 400 0 0 {name=MPXN3 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 430 0 1 {name=l53 lab=cn}
-C {lab_pin.sym} 440 370 0 1 {name=l54 lab=vdd}
-C {lab_pin.sym} 400 400 0 0 {name=l55 lab=x}
-C {lab_pin.sym} 440 400 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=MPXN4 l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 430 0 1 {name=l57 lab=cn}
-C {lab_pin.sym} 860 370 0 1 {name=l58 lab=vdd}
-C {lab_pin.sym} 820 400 0 0 {name=l59 lab=x}
-C {lab_pin.sym} 860 400 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 400 0 0 {name=MPY l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 430 0 1 {name=l61 lab=y}
-C {lab_pin.sym} 1280 370 0 1 {name=l62 lab=vdd}
-C {lab_pin.sym} 1240 400 0 0 {name=l63 lab=y}
-C {lab_pin.sym} 1280 400 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 400 0 0 {name=MPYZ l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 430 0 1 {name=l65 lab=z}
-C {lab_pin.sym} 1700 370 0 1 {name=l66 lab=vdd}
-C {lab_pin.sym} 1660 400 0 0 {name=l67 lab=y}
-C {lab_pin.sym} 1700 400 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 400 0 0 {name=MNZ l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 370 0 1 {name=l69 lab=z}
-C {lab_pin.sym} 2120 430 0 1 {name=l70 lab=vss}
-C {lab_pin.sym} 2080 400 0 0 {name=l71 lab=z}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 200 0 0 {name=MNZ l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 170 0 1 {name=l45 lab=z}
+C {lab_pin.sym} 2120 230 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 2080 200 0 0 {name=l47 lab=z}
+C {lab_pin.sym} 2120 200 0 1 {name=l48 lab=vss}
+T {NMOS needs twice the length for the same low gm} 2060 255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MNZP l=40u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l49 lab=cp}
+C {lab_pin.sym} 20 430 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} -20 400 0 0 {name=l51 lab=z}
+C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vss}
+T {x4 copy in four fingers, strong inversion for low gm} -40 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 400 0 0 {name=MNZN l=40u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 370 0 1 {name=l53 lab=cn}
+C {lab_pin.sym} 440 430 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 400 400 0 0 {name=l55 lab=z}
+C {lab_pin.sym} 440 400 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 400 0 0 {name=MLS l=80u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 370 0 1 {name=l57 lab=ls}
+C {lab_pin.sym} 860 430 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 820 400 0 0 {name=l59 lab=nbias}
+C {lab_pin.sym} 860 400 0 1 {name=l60 lab=vss}
+T {12.5 nA} 800 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 400 0 0 {name=MLF l=100u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 370 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1280 430 0 1 {name=l62 lab=ls}
+C {lab_pin.sym} 1240 400 0 0 {name=l63 lab=vcm}
+C {lab_pin.sym} 1280 400 0 1 {name=l64 lab=vss}
+T {narrow follower, VGS exceeds MLR by 0.3 V} 1220 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 400 0 0 {name=MLR l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 370 0 1 {name=l65 lab=lm}
+C {lab_pin.sym} 1700 430 0 1 {name=l66 lab=ls}
+C {lab_pin.sym} 1660 400 0 0 {name=l67 lab=lm}
+C {lab_pin.sym} 1700 400 0 1 {name=l68 lab=vss}
+T {wide, weak inversion} 1640 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 400 0 0 {name=MLC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 370 0 1 {name=l69 lab=vl}
+C {lab_pin.sym} 2120 430 0 1 {name=l70 lab=lm}
+C {lab_pin.sym} 2080 400 0 0 {name=l71 lab=vl}
 C {lab_pin.sym} 2120 400 0 1 {name=l72 lab=vss}
-T {NMOS needs twice the length for the same low gm} 2060 455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNZP1 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l73 lab=cp}
-C {lab_pin.sym} 20 630 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} -20 600 0 0 {name=l75 lab=z}
-C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vss}
-T {x4 copy, strong inversion for low gm} -40 655 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MNZP2 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 570 0 1 {name=l77 lab=cp}
-C {lab_pin.sym} 440 630 0 1 {name=l78 lab=vss}
-C {lab_pin.sym} 400 600 0 0 {name=l79 lab=z}
+T {replica of the clamps} 2060 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MLB l=160u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l73 lab=vl}
+C {lab_pin.sym} 20 570 0 1 {name=l74 lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l75 lab=pbias}
+C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vdd}
+T {1/16 of pbias, sets the onset current} -40 655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MLCP l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 570 0 1 {name=l77 lab=ldp}
+C {lab_pin.sym} 440 630 0 1 {name=l78 lab=senp}
+C {lab_pin.sym} 400 600 0 0 {name=l79 lab=vl}
 C {lab_pin.sym} 440 600 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MNZP3 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 570 0 1 {name=l81 lab=cp}
-C {lab_pin.sym} 860 630 0 1 {name=l82 lab=vss}
-C {lab_pin.sym} 820 600 0 0 {name=l83 lab=z}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MLCN l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 570 0 1 {name=l81 lab=ldn}
+C {lab_pin.sym} 860 630 0 1 {name=l82 lab=senn}
+C {lab_pin.sym} 820 600 0 0 {name=l83 lab=vl}
 C {lab_pin.sym} 860 600 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 600 0 0 {name=MNZP4 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 570 0 1 {name=l85 lab=cp}
-C {lab_pin.sym} 1280 630 0 1 {name=l86 lab=vss}
-C {lab_pin.sym} 1240 600 0 0 {name=l87 lab=z}
-C {lab_pin.sym} 1280 600 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=MNZN1 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 570 0 1 {name=l89 lab=cn}
-C {lab_pin.sym} 1700 630 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 1660 600 0 0 {name=l91 lab=z}
-C {lab_pin.sym} 1700 600 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=MNZN2 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 570 0 1 {name=l93 lab=cn}
-C {lab_pin.sym} 2120 630 0 1 {name=l94 lab=vss}
-C {lab_pin.sym} 2080 600 0 0 {name=l95 lab=z}
-C {lab_pin.sym} 2120 600 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MNZN3 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l97 lab=cn}
-C {lab_pin.sym} 20 830 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} -20 800 0 0 {name=l99 lab=z}
-C {lab_pin.sym} 20 800 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 800 0 0 {name=MNZN4 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 770 0 1 {name=l101 lab=cn}
-C {lab_pin.sym} 440 830 0 1 {name=l102 lab=vss}
-C {lab_pin.sym} 400 800 0 0 {name=l103 lab=z}
-C {lab_pin.sym} 440 800 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=MLS l=80u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 770 0 1 {name=l105 lab=ls}
-C {lab_pin.sym} 860 830 0 1 {name=l106 lab=vss}
-C {lab_pin.sym} 820 800 0 0 {name=l107 lab=nbias}
-C {lab_pin.sym} 860 800 0 1 {name=l108 lab=vss}
-T {12.5 nA} 800 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 800 0 0 {name=MLF l=100u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 770 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 1280 830 0 1 {name=l110 lab=ls}
-C {lab_pin.sym} 1240 800 0 0 {name=l111 lab=vcm}
-C {lab_pin.sym} 1280 800 0 1 {name=l112 lab=vss}
-T {narrow follower, VGS exceeds MLR by 0.3 V} 1220 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=MLR l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 770 0 1 {name=l113 lab=lm}
-C {lab_pin.sym} 1700 830 0 1 {name=l114 lab=ls}
-C {lab_pin.sym} 1660 800 0 0 {name=l115 lab=lm}
-C {lab_pin.sym} 1700 800 0 1 {name=l116 lab=vss}
-T {wide, weak inversion} 1640 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=MLC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 770 0 1 {name=l117 lab=vl}
-C {lab_pin.sym} 2120 830 0 1 {name=l118 lab=lm}
-C {lab_pin.sym} 2080 800 0 0 {name=l119 lab=vl}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 600 0 0 {name=MLLP1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 630 0 1 {name=l85 lab=ldp}
+C {lab_pin.sym} 1280 570 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 1240 600 0 0 {name=l87 lab=pbias}
+C {lab_pin.sym} 1280 600 0 1 {name=l88 lab=vdd}
+T {two units limit the clamp to 200 nA} 1220 655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=MLLP2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 630 0 1 {name=l89 lab=ldp}
+C {lab_pin.sym} 1700 570 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 1660 600 0 0 {name=l91 lab=pbias}
+C {lab_pin.sym} 1700 600 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MLLN1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 630 0 1 {name=l93 lab=ldn}
+C {lab_pin.sym} 2120 570 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 2080 600 0 0 {name=l95 lab=pbias}
+C {lab_pin.sym} 2120 600 0 1 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MLLN2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 830 0 1 {name=l97 lab=ldn}
+C {lab_pin.sym} 20 770 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} -20 800 0 0 {name=l99 lab=pbias}
+C {lab_pin.sym} 20 800 0 1 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 800 0 0 {name=MHS l=80u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 830 0 1 {name=l101 lab=hs}
+C {lab_pin.sym} 440 770 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 400 800 0 0 {name=l103 lab=pbias}
+C {lab_pin.sym} 440 800 0 1 {name=l104 lab=vdd}
+T {12.5 nA} 380 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 800 0 0 {name=MHF l=160u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 830 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 860 770 0 1 {name=l106 lab=hs}
+C {lab_pin.sym} 820 800 0 0 {name=l107 lab=vcm}
+C {lab_pin.sym} 860 800 0 1 {name=l108 lab=vdd}
+T {narrow follower, VSG exceeds MHR by 0.3 V} 800 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 800 0 0 {name=MHR l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 830 0 1 {name=l109 lab=hm}
+C {lab_pin.sym} 1280 770 0 1 {name=l110 lab=hs}
+C {lab_pin.sym} 1240 800 0 0 {name=l111 lab=hm}
+C {lab_pin.sym} 1280 800 0 1 {name=l112 lab=vdd}
+T {wide, weak inversion} 1220 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 800 0 0 {name=MHC l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 830 0 1 {name=l113 lab=vh}
+C {lab_pin.sym} 1700 770 0 1 {name=l114 lab=hm}
+C {lab_pin.sym} 1660 800 0 0 {name=l115 lab=vh}
+C {lab_pin.sym} 1700 800 0 1 {name=l116 lab=vdd}
+T {replica of the clamps} 1640 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=MHB l=160u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 770 0 1 {name=l117 lab=vh}
+C {lab_pin.sym} 2120 830 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 2080 800 0 0 {name=l119 lab=nbias}
 C {lab_pin.sym} 2120 800 0 1 {name=l120 lab=vss}
-T {replica of the clamps} 2060 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MLB l=160u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l121 lab=vl}
-C {lab_pin.sym} 20 970 0 1 {name=l122 lab=vdd}
-C {lab_pin.sym} -20 1000 0 0 {name=l123 lab=pbias}
+T {1/16 of nbias, sets the onset current} 2060 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MHCP l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 1 {name=l121 lab=hdp}
+C {lab_pin.sym} 20 970 0 1 {name=l122 lab=senp}
+C {lab_pin.sym} -20 1000 0 0 {name=l123 lab=vh}
 C {lab_pin.sym} 20 1000 0 1 {name=l124 lab=vdd}
-T {1/16 of pbias, sets the onset current} -40 1055 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1000 0 0 {name=MLCP l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 970 0 1 {name=l125 lab=ldp}
-C {lab_pin.sym} 440 1030 0 1 {name=l126 lab=senp}
-C {lab_pin.sym} 400 1000 0 0 {name=l127 lab=vl}
-C {lab_pin.sym} 440 1000 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1000 0 0 {name=MLCN l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 970 0 1 {name=l129 lab=ldn}
-C {lab_pin.sym} 860 1030 0 1 {name=l130 lab=senn}
-C {lab_pin.sym} 820 1000 0 0 {name=l131 lab=vl}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1000 0 0 {name=MHCN l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1030 0 1 {name=l125 lab=hdn}
+C {lab_pin.sym} 440 970 0 1 {name=l126 lab=senn}
+C {lab_pin.sym} 400 1000 0 0 {name=l127 lab=vh}
+C {lab_pin.sym} 440 1000 0 1 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1000 0 0 {name=MHLP1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 970 0 1 {name=l129 lab=hdp}
+C {lab_pin.sym} 860 1030 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 820 1000 0 0 {name=l131 lab=nbias}
 C {lab_pin.sym} 860 1000 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1000 0 0 {name=MLLP1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1030 0 1 {name=l133 lab=ldp}
-C {lab_pin.sym} 1280 970 0 1 {name=l134 lab=vdd}
-C {lab_pin.sym} 1240 1000 0 0 {name=l135 lab=pbias}
-C {lab_pin.sym} 1280 1000 0 1 {name=l136 lab=vdd}
-T {two units limit the clamp to 200 nA} 1220 1055 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1000 0 0 {name=MLLP2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1030 0 1 {name=l137 lab=ldp}
-C {lab_pin.sym} 1700 970 0 1 {name=l138 lab=vdd}
-C {lab_pin.sym} 1660 1000 0 0 {name=l139 lab=pbias}
-C {lab_pin.sym} 1700 1000 0 1 {name=l140 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1000 0 0 {name=MLLN1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1030 0 1 {name=l141 lab=ldn}
-C {lab_pin.sym} 2120 970 0 1 {name=l142 lab=vdd}
-C {lab_pin.sym} 2080 1000 0 0 {name=l143 lab=pbias}
-C {lab_pin.sym} 2120 1000 0 1 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MLLN2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=l145 lab=ldn}
-C {lab_pin.sym} 20 1170 0 1 {name=l146 lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l147 lab=pbias}
-C {lab_pin.sym} 20 1200 0 1 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=MHS l=80u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1230 0 1 {name=l149 lab=hs}
-C {lab_pin.sym} 440 1170 0 1 {name=l150 lab=vdd}
-C {lab_pin.sym} 400 1200 0 0 {name=l151 lab=pbias}
-C {lab_pin.sym} 440 1200 0 1 {name=l152 lab=vdd}
-T {12.5 nA} 380 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1200 0 0 {name=MHF l=160u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 1230 0 1 {name=l153 lab=vss}
-C {lab_pin.sym} 860 1170 0 1 {name=l154 lab=hs}
-C {lab_pin.sym} 820 1200 0 0 {name=l155 lab=vcm}
-C {lab_pin.sym} 860 1200 0 1 {name=l156 lab=vdd}
-T {narrow follower, VSG exceeds MHR by 0.3 V} 800 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1200 0 0 {name=MHR l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 1230 0 1 {name=l157 lab=hm}
-C {lab_pin.sym} 1280 1170 0 1 {name=l158 lab=hs}
-C {lab_pin.sym} 1240 1200 0 0 {name=l159 lab=hm}
-C {lab_pin.sym} 1280 1200 0 1 {name=l160 lab=vdd}
-T {wide, weak inversion} 1220 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MHC l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1230 0 1 {name=l161 lab=vh}
-C {lab_pin.sym} 1700 1170 0 1 {name=l162 lab=hm}
-C {lab_pin.sym} 1660 1200 0 0 {name=l163 lab=vh}
-C {lab_pin.sym} 1700 1200 0 1 {name=l164 lab=vdd}
-T {replica of the clamps} 1640 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MHB l=160u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1170 0 1 {name=l165 lab=vh}
-C {lab_pin.sym} 2120 1230 0 1 {name=l166 lab=vss}
-C {lab_pin.sym} 2080 1200 0 0 {name=l167 lab=nbias}
-C {lab_pin.sym} 2120 1200 0 1 {name=l168 lab=vss}
-T {1/16 of nbias, sets the onset current} 2060 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=MHCP l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1430 0 1 {name=l169 lab=hdp}
-C {lab_pin.sym} 20 1370 0 1 {name=l170 lab=senp}
-C {lab_pin.sym} -20 1400 0 0 {name=l171 lab=vh}
-C {lab_pin.sym} 20 1400 0 1 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1400 0 0 {name=MHCN l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1430 0 1 {name=l173 lab=hdn}
-C {lab_pin.sym} 440 1370 0 1 {name=l174 lab=senn}
-C {lab_pin.sym} 400 1400 0 0 {name=l175 lab=vh}
-C {lab_pin.sym} 440 1400 0 1 {name=l176 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1400 0 0 {name=MHLP1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1370 0 1 {name=l177 lab=hdp}
-C {lab_pin.sym} 860 1430 0 1 {name=l178 lab=vss}
-C {lab_pin.sym} 820 1400 0 0 {name=l179 lab=nbias}
-C {lab_pin.sym} 860 1400 0 1 {name=l180 lab=vss}
-T {two units limit the clamp to 200 nA} 800 1455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=MHLP2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1370 0 1 {name=l181 lab=hdp}
-C {lab_pin.sym} 1280 1430 0 1 {name=l182 lab=vss}
-C {lab_pin.sym} 1240 1400 0 0 {name=l183 lab=nbias}
-C {lab_pin.sym} 1280 1400 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1400 0 0 {name=MHLN1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1370 0 1 {name=l185 lab=hdn}
-C {lab_pin.sym} 1700 1430 0 1 {name=l186 lab=vss}
-C {lab_pin.sym} 1660 1400 0 0 {name=l187 lab=nbias}
-C {lab_pin.sym} 1700 1400 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1400 0 0 {name=MHLN2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1370 0 1 {name=l189 lab=hdn}
-C {lab_pin.sym} 2120 1430 0 1 {name=l190 lab=vss}
-C {lab_pin.sym} 2080 1400 0 0 {name=l191 lab=nbias}
-C {lab_pin.sym} 2120 1400 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CWCP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 1 {name=l193 lab=cp}
-C {lab_pin.sym} 0 1630 0 1 {name=l194 lab=vss}
-T {route to buffer P} -40 1655 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1600 0 0 {name=CWCN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 1570 0 1 {name=l195 lab=cn}
-C {lab_pin.sym} 420 1630 0 1 {name=l196 lab=vss}
-T {route to buffer N} 380 1655 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1600 0 0 {name=CWX model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 1570 0 1 {name=l197 lab=x}
-C {lab_pin.sym} 840 1630 0 1 {name=l198 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1260 1600 0 0 {name=CWZ model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 1570 0 1 {name=l199 lab=z}
-C {lab_pin.sym} 1260 1630 0 1 {name=l200 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1680 1600 0 0 {name=CWSP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1680 1570 0 1 {name=l201 lab=senp}
-C {lab_pin.sym} 1680 1630 0 1 {name=l202 lab=vss}
-T {sense line from the node} 1640 1655 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1600 0 0 {name=CWSN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 1570 0 1 {name=l203 lab=senn}
-C {lab_pin.sym} 2100 1630 0 1 {name=l204 lab=vss}
+T {two units limit the clamp to 200 nA} 800 1055 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1000 0 0 {name=MHLP2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 970 0 1 {name=l133 lab=hdp}
+C {lab_pin.sym} 1280 1030 0 1 {name=l134 lab=vss}
+C {lab_pin.sym} 1240 1000 0 0 {name=l135 lab=nbias}
+C {lab_pin.sym} 1280 1000 0 1 {name=l136 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=MHLN1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 970 0 1 {name=l137 lab=hdn}
+C {lab_pin.sym} 1700 1030 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 1660 1000 0 0 {name=l139 lab=nbias}
+C {lab_pin.sym} 1700 1000 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1000 0 0 {name=MHLN2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 970 0 1 {name=l141 lab=hdn}
+C {lab_pin.sym} 2120 1030 0 1 {name=l142 lab=vss}
+C {lab_pin.sym} 2080 1000 0 0 {name=l143 lab=nbias}
+C {lab_pin.sym} 2120 1000 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CWCP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 1 {name=l145 lab=cp}
+C {lab_pin.sym} 0 1230 0 1 {name=l146 lab=vss}
+T {route to buffer P} -40 1255 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 1200 0 0 {name=CWCN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l147 lab=cn}
+C {lab_pin.sym} 420 1230 0 1 {name=l148 lab=vss}
+T {route to buffer N} 380 1255 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 840 1200 0 0 {name=CWX model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 840 1170 0 1 {name=l149 lab=x}
+C {lab_pin.sym} 840 1230 0 1 {name=l150 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1260 1200 0 0 {name=CWZ model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1260 1170 0 1 {name=l151 lab=z}
+C {lab_pin.sym} 1260 1230 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1680 1200 0 0 {name=CWSP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1680 1170 0 1 {name=l153 lab=senp}
+C {lab_pin.sym} 1680 1230 0 1 {name=l154 lab=vss}
+T {sense line from the node} 1640 1255 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=CWSN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 1 {name=l155 lab=senn}
+C {lab_pin.sym} 2100 1230 0 1 {name=l156 lab=vss}
 T {typed out by xschem/generators/cmfb.py, edit the script and run it again} 0 -260 0 0 0.3 0.3 {}

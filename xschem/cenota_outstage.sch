@@ -58,76 +58,46 @@ C {lab_pin.sym} 1580 130 0 1 {name=l39 lab=snn}
 C {lab_pin.sym} 1580 190 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 1540 160 0 0 {name=l41 lab=gnn}
 C {lab_pin.sym} 1580 160 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=MBN1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 350 0 1 {name=l43 lab=mbn1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=MBN l=40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 350 0 1 {name=l43 lab=vcn}
 C {lab_pin.sym} 20 290 0 1 {name=l44 lab=vdd}
 C {lab_pin.sym} -20 320 0 0 {name=l45 lab=pbias}
 C {lab_pin.sym} 20 320 0 1 {name=l46 lab=vdd}
 T {25 nA} 60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 320 0 0 {name=MBN2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 350 0 1 {name=l47 lab=mbn2}
-C {lab_pin.sym} 540 290 0 1 {name=l48 lab=mbn1}
-C {lab_pin.sym} 500 320 0 0 {name=l49 lab=pbias}
-C {lab_pin.sym} 540 320 0 1 {name=l50 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 320 0 0 {name=MBN3 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 350 0 1 {name=l51 lab=mbn3}
-C {lab_pin.sym} 1060 290 0 1 {name=l52 lab=mbn2}
-C {lab_pin.sym} 1020 320 0 0 {name=l53 lab=pbias}
-C {lab_pin.sym} 1060 320 0 1 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 320 0 0 {name=MBN4 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 350 0 1 {name=l55 lab=vcn}
-C {lab_pin.sym} 1580 290 0 1 {name=l56 lab=mbn3}
-C {lab_pin.sym} 1540 320 0 0 {name=l57 lab=pbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 320 0 0 {name=MDN1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 290 0 1 {name=l47 lab=vcn}
+C {lab_pin.sym} 540 350 0 1 {name=l48 lab=dn}
+C {lab_pin.sym} 500 320 0 0 {name=l49 lab=vcn}
+C {lab_pin.sym} 540 320 0 1 {name=l50 lab=vss}
+T {two diodes put the copy drain near the M6 drain} 580 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 320 0 0 {name=MDN2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 290 0 1 {name=l51 lab=dn}
+C {lab_pin.sym} 1060 350 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 1020 320 0 0 {name=l53 lab=dn}
+C {lab_pin.sym} 1060 320 0 1 {name=l54 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 320 0 0 {name=MDP1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 350 0 1 {name=l55 lab=dp}
+C {lab_pin.sym} 1580 290 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 1540 320 0 0 {name=l57 lab=dp}
 C {lab_pin.sym} 1580 320 0 1 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MDN1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l59 lab=vcn}
-C {lab_pin.sym} 20 510 0 1 {name=l60 lab=dn}
-C {lab_pin.sym} -20 480 0 0 {name=l61 lab=vcn}
-C {lab_pin.sym} 20 480 0 1 {name=l62 lab=vss}
-T {two diodes put the copy drain near the M6 drain} 60 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 480 0 0 {name=MDN2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 450 0 1 {name=l63 lab=dn}
+T {two diodes set the copy drain} 1620 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=MDP2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 510 0 1 {name=l59 lab=vcp}
+C {lab_pin.sym} 20 450 0 1 {name=l60 lab=dp}
+C {lab_pin.sym} -20 480 0 0 {name=l61 lab=vcp}
+C {lab_pin.sym} 20 480 0 1 {name=l62 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 480 0 0 {name=MBP l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 450 0 1 {name=l63 lab=vcp}
 C {lab_pin.sym} 540 510 0 1 {name=l64 lab=vss}
-C {lab_pin.sym} 500 480 0 0 {name=l65 lab=dn}
+C {lab_pin.sym} 500 480 0 0 {name=l65 lab=nbias}
 C {lab_pin.sym} 540 480 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 480 0 0 {name=MDP1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 510 0 1 {name=l67 lab=dp}
-C {lab_pin.sym} 1060 450 0 1 {name=l68 lab=vdd}
-C {lab_pin.sym} 1020 480 0 0 {name=l69 lab=dp}
-C {lab_pin.sym} 1060 480 0 1 {name=l70 lab=vdd}
-T {two diodes set the copy drain} 1100 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 480 0 0 {name=MDP2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 510 0 1 {name=l71 lab=vcp}
-C {lab_pin.sym} 1580 450 0 1 {name=l72 lab=dp}
-C {lab_pin.sym} 1540 480 0 0 {name=l73 lab=vcp}
-C {lab_pin.sym} 1580 480 0 1 {name=l74 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=MBP1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 610 0 1 {name=l75 lab=vcp}
-C {lab_pin.sym} 20 670 0 1 {name=l76 lab=mbp1}
-C {lab_pin.sym} -20 640 0 0 {name=l77 lab=nbias}
-C {lab_pin.sym} 20 640 0 1 {name=l78 lab=vss}
-T {25 nA} 60 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 640 0 0 {name=MBP2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 610 0 1 {name=l79 lab=mbp1}
-C {lab_pin.sym} 540 670 0 1 {name=l80 lab=mbp2}
-C {lab_pin.sym} 500 640 0 0 {name=l81 lab=nbias}
-C {lab_pin.sym} 540 640 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 640 0 0 {name=MBP3 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 610 0 1 {name=l83 lab=mbp2}
-C {lab_pin.sym} 1060 670 0 1 {name=l84 lab=mbp3}
-C {lab_pin.sym} 1020 640 0 0 {name=l85 lab=nbias}
-C {lab_pin.sym} 1060 640 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 640 0 0 {name=MBP4 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 610 0 1 {name=l87 lab=mbp3}
-C {lab_pin.sym} 1580 670 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 1540 640 0 0 {name=l89 lab=nbias}
-C {lab_pin.sym} 1580 640 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 930 0 1 {name=l91 lab=outp}
-C {lab_pin.sym} 0 990 0 1 {name=l92 lab=vss}
-T {wire} 40 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 960 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 930 0 1 {name=l93 lab=outn}
-C {lab_pin.sym} 300 990 0 1 {name=l94 lab=vss}
-T {wire} 340 950 0 0 0.2 0.2 {}
+T {25 nA} 580 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 610 0 1 {name=l67 lab=outp}
+C {lab_pin.sym} 0 670 0 1 {name=l68 lab=vss}
+T {wire} 40 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 640 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 300 610 0 1 {name=l69 lab=outn}
+C {lab_pin.sym} 300 670 0 1 {name=l70 lab=vss}
+T {wire} 340 630 0 0 0.2 0.2 {}
 T {typed out by xschem/generators/outstage.py, edit the script and run it again} 0 -260 0 0 0.3 0.3 {}

@@ -85,10 +85,10 @@ while k < 8
     let bad = bad + 1
   end
   if k = 3
-    let vov[0] = 2*@n.xarray.xmr1.nsg13_hv_nmos[ids]/@n.xarray.xmr1.nsg13_hv_nmos[gm]
+    let vov[0] = 2*@n.xarray.xmr.nsg13_hv_nmos[ids]/@n.xarray.xmr.nsg13_hv_nmos[gm]
   end
   if k = 4
-    let vov[1] = 2*@n.xarray.xmr1.nsg13_hv_nmos[ids]/@n.xarray.xmr1.nsg13_hv_nmos[gm]
+    let vov[1] = 2*@n.xarray.xmr.nsg13_hv_nmos[ids]/@n.xarray.xmr.nsg13_hv_nmos[gm]
   end
 
   * 16 points over one period of a 200 mV cosine

@@ -61,13 +61,13 @@ set offset_na = $&value
 * SATURATION MARGIN
 * Stacks are checked at their drain-end device, the others in a stack run in triode by design.
 let margin = 10
-foreach device xm1 xm6 xmfn xmk11 xmk21 xmb1 xmsp1 xmd6 xmdn
+foreach device xm1 xm6 xmfn xmk1 xmk2 xmb xmsp xmd6 xmdn
   let value = abs(@n.xbuf.{$device}.nsg13_hv_nmos[vds]) - abs(@n.xbuf.{$device}.nsg13_hv_nmos[vdss])
   if value < margin
     let margin = value
   end
 end
-foreach device xm5 xmfp xmt12 xmt22 xmt32 xmsn8 xmd5 xmdp
+foreach device xm5 xmfp xmt1 xmt2 xmt3 xmsn xmd5 xmdp
   let value = abs(@n.xbuf.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xbuf.{$device}.nsg13_hv_pmos[vdss])
   if value < margin
     let margin = value

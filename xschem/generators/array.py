@@ -9,9 +9,9 @@ def label(x, y, net, flip):
     count["l"] += 1
     out.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{count['l']} lab={net}}}")
 
-def mos(kind, x, y, name, d, g, s, b, w, l):
+def mos(kind, x, y, name, d, g, s, b, w, l, ng=1):
     out.append(f"C {{sg13g2_pr/sg13_hv_{kind}.sym}} {x} {y} 0 0 "
-               f"{{name={name} l={l} w={w} ng=1 m=1 model=sg13_hv_{kind} spiceprefix=X}}")
+               f"{{name={name} l={l} w={w} ng={ng} m=1 model=sg13_hv_{kind} spiceprefix=X}}")
     dy = -30 if kind == "nmos" else 30
     label(x + 20, y + dy, d, 1)
     label(x - 20, y, g, 0)
@@ -35,28 +35,27 @@ for i, (sym, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("iopin", "r
 PITCH = 160
 # base units, 15 halves on each side of mid
 text(-200, -220, "ARRAY BASE")
-for i in range(15):
-    mos("nmos", i * PITCH, -100, f"MA{i + 1}", "ra", "vg", "mid", "vss", "0.3u", LH)
-    mos("nmos", i * PITCH, 60, f"MB{i + 1}", "mid", "vg", "rb", "vss", "0.3u", LH)
-text(15 * PITCH, -110, "unit half of the replica geometry, 15 units set R at code 0")
+mos("nmos", 0, -100, "MA", "ra", "vg", "mid", "vss", "4.5u", LH, 15)
+mos("nmos", 0, 60, "MB", "mid", "vg", "rb", "vss", "4.5u", LH, 15)
+text(PITCH, -110, "15 fingers of the 0.3u unit half, the replica geometry, set R at code 0")
 
 # switched branches
 text(-200, 160, "CODE BRANCHES")
 n = 16
 for bit, units, y in ((0, 2, 240), (1, 4, 400)):
     a, b = f"mid{bit}a", f"mid{bit}b"
-    for i in range(units):
-        mos("nmos", i * PITCH, y, f"MA{n}", "ra", "vg", a, "vss", "0.3u", LH)
-        mos("nmos", (i + 6) * PITCH, y, f"MB{n}", b, "vg", "rb", "vss", "0.3u", LH)
-        n += 1
+    width = f"{0.3 * units:.1f}u"
+    mos("nmos", 0, y, f"MA{n}", "ra", "vg", a, "vss", width, LH, units)
+    mos("nmos", 6 * PITCH, y, f"MB{n}", b, "vg", "rb", "vss", width, LH, units)
+    text(PITCH, y + 30, f"{units} unit fingers per half")
+    n += 1
     mos("nmos", 11 * PITCH, y, f"MS{bit}", a, f"b{bit}", b, "vss", "1u", "1u")
     text(11 * PITCH + 60, y + 30, "under 1% of the branch R at 3.0 V")
 
 # replica and IG
 text(-200, 560, "GATE REPLICA")
-for i in range(3):
-    mos("nmos", i * PITCH, 660, f"MR{i + 1}", "vg", "vg", "mid", "vss", "0.3u", LH)
-text(3 * PITCH - 100, 700, "three array halves, 0.48 V overdrive at 100 nA")
+mos("nmos", 0, 660, "MR", "vg", "vg", "mid", "vss", "0.9u", LH, 3)
+text(3 * PITCH - 100, 700, "three array halves as fingers, 0.48 V overdrive at 100 nA")
 mos("pmos", 4 * PITCH, 660, "MPG", "vg", "pbias", "vdd", "vdd", "2u", "10u")
 mos("nmos", 5 * PITCH, 660, "MNG", "mid", "nbias", "vss", "vss", "1u", "10u")
 text(4 * PITCH, 720, "unit sources, IG in and out of mid")

@@ -19,19 +19,15 @@ d.append(mos("MB2", N, "y", "vcm", "tb", "vss", "2u", "80u"))
 
 # source side, x copied four times into cp and cn
 d.append(mos("MPX", P, "x", "x", "vdd", "vdd", "0.5u", "20u", "small gate area keeps the x pole near 70 kHz"))
-for i in range(1, 5):
-    d.append(mos(f"MPXP{i}", P, "cp", "x", "vdd", "vdd", "0.5u", "20u", "x4 copy, strong inversion for low gm" if i == 1 else ""))
-for i in range(1, 5):
-    d.append(mos(f"MPXN{i}", P, "cn", "x", "vdd", "vdd", "0.5u", "20u"))
+d.append(mos("MPXP", P, "cp", "x", "vdd", "vdd", "2u", "20u", "x4 copy in four fingers, strong inversion for low gm", ng=4))
+d.append(mos("MPXN", P, "cn", "x", "vdd", "vdd", "2u", "20u", ng=4))
 
 # sink side, y folded to z and copied four times
 d.append(mos("MPY", P, "y", "y", "vdd", "vdd", "0.5u", "20u"))
 d.append(mos("MPYZ", P, "z", "y", "vdd", "vdd", "0.5u", "20u"))
 d.append(mos("MNZ", N, "z", "z", "vss", "vss", "0.5u", "40u", "NMOS needs twice the length for the same low gm"))
-for i in range(1, 5):
-    d.append(mos(f"MNZP{i}", N, "cp", "z", "vss", "vss", "0.5u", "40u", "x4 copy, strong inversion for low gm" if i == 1 else ""))
-for i in range(1, 5):
-    d.append(mos(f"MNZN{i}", N, "cn", "z", "vss", "vss", "0.5u", "40u"))
+d.append(mos("MNZP", N, "cp", "z", "vss", "vss", "2u", "40u", "x4 copy in four fingers, strong inversion for low gm", ng=4))
+d.append(mos("MNZN", N, "cn", "z", "vss", "vss", "2u", "40u", ng=4))
 
 # low recovery reference, lm sits near vcm - 0.3 V
 d.append(mos("MLS", N, "ls", "nbias", "vss", "vss", "1u", "80u", "12.5 nA"))

@@ -59,14 +59,12 @@ def place(sheet, pins, devices, caps, columns=4):
 
 
 def stack(prefix, kind, top, bottom, gate, rail, count, w, l, note=None):
-    """Series stack with one gate, from top to bottom (drain side first for nmos)."""
-    devices = []
-    nodes = [top] + [f"{prefix.lower()}{i}" for i in range(1, count)] + [bottom]
-    for i in range(count):
-        if kind == "n":
-            d, s = nodes[i], nodes[i + 1]
-        else:
-            s, d = nodes[i], nodes[i + 1]
-        devices.append(dict(name=f"{prefix}{i + 1}" if count > 1 else prefix, kind=kind, d=d, g=gate,
-                            s=s, b=rail, w=w, l=l, note=note if i == 0 else None))
-    return devices
+    """One device as long as count unit devices in series, top on the source side for pmos.
+
+    A real series stack leaves inner nodes that Newton cannot place without gmin stepping,
+    and the single long device carries the same current within a few percent.
+    """
+    length = f"{count * float(l.rstrip('u')):g}u"
+    drain, source = (top, bottom) if kind == "n" else (bottom, top)
+    return [dict(name=prefix, kind=kind, d=drain, g=gate, s=source, b=rail, w=w, l=length,
+                 note=note)]

@@ -22,7 +22,7 @@ def write(path, ports, devices, notes=(), cols=6, dx=420, dy=200):
         kind = dev["type"]
         if kind in ("nmos", "pmos"):
             sym = f"sg13g2_pr/sg13_hv_{kind}.sym"
-            attrs = (f"name={dev['name']} l={dev['l']} w={dev['w']} ng=1 m=1 "
+            attrs = (f"name={dev['name']} l={dev['l']} w={dev['w']} ng={dev.get('ng', 1)} m=1 "
                      f"model=sg13_hv_{kind} spiceprefix=X")
             out.append(f"C {{{sym}}} {x} {y} 0 0 {{{attrs}}}\n")
             dy_d = -30 if kind == "nmos" else 30
@@ -43,8 +43,8 @@ def write(path, ports, devices, notes=(), cols=6, dx=420, dy=200):
         f.write("".join(out))
 
 
-def mos(name, kind, d, g, s, b, w, l, why=""):
-    return dict(name=name, type=kind, d=d, g=g, s=s, b=b, w=w, l=l, why=why)
+def mos(name, kind, d, g, s, b, w, l, why="", ng=1):
+    return dict(name=name, type=kind, d=d, g=g, s=s, b=b, w=w, l=l, why=why, ng=ng)
 
 
 def cpara(name, p, n, c, why=""):

@@ -1,0 +1,84 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was drawn, and the findings below were fixed in the
+plan. This table keeps each failing case, the fix that is now in the circuit, and the run that
+shows it. A run marked *to come* is named with the reason it cannot be closed yet. Every figure
+comes from the schematic netlists at tt, 27 C, unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 10 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix built
+     - Run that covers it
+   * - DR-1
+     - The published level shift closes a loop across the supply, so the buffer standby current
+       grows 7 to 40 times with the supply excess and a disabled buffer draws more than an
+       enabled one.
+     - blocks the design
+     - M6 has its own gate node. A floating class-AB pair joins the two gate nodes, biased from
+       ibias through diode stacks matched to 4 of the 100 fingers of M5 and M6, so Isb is a
+       fixed multiple of ibias.
+     - RESULT_DR1
+   * - DR-2
+     - With every node at 0 V each follower is cut off, every NMOS copy sinks about 1 uA and the
+       CMFB cannot lift the node, so the all-low state is a valid solution.
+     - blocks the design
+     - A limiter (ML) in the floating PMOS drain keeps I(M6) under 4 Isb when M1 is off. Each CMFB
+       has clamps that conduct beyond 0.3 V of error and give about 200 nA into the sense node.
+     - RESULT_DR2
+   * - DR-3
+     - Supply-dependent Isb and 3% to 6% mismatch of small output copies give 15 dB to 20 dB of
+       PSRR.
+     - breaks a row
+     - Isb no longer follows vdd (DR-1). The copies are 40 um2 and cascoded.
+     - RESULT_DR3
+   * - DR-4
+     - A worst code step of 15.8% plus temperature, supply and mismatch spread exceeds the
+       200 Hz to 300 Hz window.
+     - breaks a row at some process points
+     - b0 and b1 switch 2 and 4 units onto a base of 15, and b2 raises IG so the whole array
+       scales by 1.57. The trim search picks the code nearest 249 Hz in log ratio.
+     - RESULT_DR4
+   * - DR-5
+     - The model's capacitance taken from drawn area misses the MIM corner by 10%.
+     - breaks a row
+     - Not built yet: the model takes each node's C from an AC simulation of its bank at the
+       corner.
+     - To come with the model, at ss and ff, with a unit test of the extraction.
+   * - DR-6
+     - A class-A correction of +-2 Iq at the outputs costs about 78 uV of noise per OTA.
+     - degrades margin
+     - The CMFB injects its correction at the buffer outputs, ahead of the 1/100 mirror.
+     - RESULT_DR6
+   * - DR-7
+     - A short replica needs 0.3 uA of IG and brings the filter to 62 uW.
+     - degrades margin
+     - The replica is three long array halves in parallel at IG = 100 nA (225 nA with b2).
+     - RESULT_DR7
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix built
+     - Run that covers it
+   * - 2-1
+     - The replica current leaves through the array midpoint into the two buffers, about 125 nA
+       each, which the 1/100 mirror turns into 1.25 nA of common-mode error per output, more than
+       a 120 nA CMFB can correct ahead of the mirror.
+     - breaks a row
+     - The array sinks a matched copy of IG (and of the b2 extra) from its midpoint. What remains
+       is mismatch of the output copies, about 0.13 nA per output, and the CMFB range is
+       +-200 nA at the buffer outputs (+-2 nA at the OTA outputs) for 300 nA of standby current.
+     - RESULT_R21
