@@ -8,11 +8,13 @@ rsup vsupply vdd 10
 vgnd vss 0 0
 
 * REFERENCES
-* vcm through 10 kohm, iref 1 uA from the SoC source with 100 Mohm in parallel
+* vcm through 10 kohm; iref 1 uA with 100 Mohm in parallel, from the reference's own supply
+* so that vsup carries the filter's current alone
 vvcm vcmsource 0 dc {vdd/2}
 rvcm vcmsource vcm 10k
-iiref vdd iref dc 1u
-riref vdd iref 100meg
+vrefsupply refsupply 0 dc {vdd}
+iiref refsupply iref dc 1u
+riref refsupply iref 100meg
 ven en 0 dc {vdd}
 vcode0 code0 0 dc 0
 vcode1 code1 0 dc 0

@@ -8,8 +8,9 @@ rsup vsupply vdd 10
 vgnd vss 0 0
 vvcm vcmsource 0 dc {vdd/2}
 rvcm vcmsource vcm 10k
-iiref vdd iref dc 1u
-riref vdd iref 100meg
+vrefsupply refsupply 0 dc {vdd}
+iiref refsupply iref dc 1u
+riref refsupply iref 100meg
 ven en 0 dc {vdd}
 vcode0 b0 0 dc {vdd*(code - 2*floor(code/2))}
 vcode1 b1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
