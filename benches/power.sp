@@ -26,17 +26,17 @@ let cmmv = 1000*cmworst
 echo "cm_err_mv = $&cmmv"
 
 * one ripple period after the operating point, averaged; idle current from a transient, not the op
-tran 10u 20m 10m
+tran 10u 12m 2m
 let pdd = -v(vsupply)*i(vsup)
-meas tran pavg avg pdd from=10m to=20m
+meas tran pavg avg pdd from=2m to=12m
 let power = 1e6*pavg
 echo "power_uw = $&power"
 
 * DISABLED
 alter ven dc = 0
-tran 10u 20m 10m
+tran 10u 3m 1m
 let ioff = -i(vsup)
-meas tran iavg avg ioff from=10m to=20m
+meas tran iavg avg ioff from=1m to=3m
 let offna = 1e9*iavg
 echo "idd_off_na = $&offna"
 .endc

@@ -15,7 +15,7 @@ alter @vvcm[pwl] = [ 0 0 10u $&vh ]
 alter @vincm[pwl] = [ 0 0 10u $&vh ]
 alter @iiref[pwl] = [ 0 0 10u 1u ]
 
-tran 2u 8m uic
+tran 2u 6m uic
 let vref = v(vcm)
 let e1 = abs((v(xdut.v1p) + v(xdut.v1n))/2 - vref)
 let e2 = abs((v(xdut.v2p) + v(xdut.v2n))/2 - vref)
@@ -33,7 +33,7 @@ foreach k 1 2 3 4 5
   end
 end
 if worstend > 0.02
-  echo "startup: a node common mode is still more than 20 mV from vcm at 8 ms"
+  echo "startup: a node common mode is still more than 20 mV from vcm at 6 ms"
   quit 1
 end
 let settle = 0

@@ -147,7 +147,7 @@ echo "@@ psrr_db = $&rejection"
     "distortion": """
 alter @vdrive[sin] = [ 0 50m 50 ]
 alter @vsup[sin] = [ $&supplyvalue 5m 100 ]
-tran 20u 150m 40m
+tran 20u 90m 25m
 wrdata {dir}/distortion.dat v(outd)
 echo "@@ record = 1"
 """,
@@ -178,6 +178,8 @@ def compose(kind, environment, folder):
         f"* CENOTA {kind} after trim",
         f".include {header}",
         f".include {netlist}",
+        # KLU breaks .noise, so that run goes back to the sparse solver
+        ".options sparse" if kind == "noise" else "",
         top_level(ROOT / "spice" / "cenota.spice"),
         top_level(ROOT / "benches" / "fixture.spice"),
         f"vsup vsupply 0 dc {vdd} ac 0 sin({vdd} 5m 100)",
@@ -223,7 +225,7 @@ def main(argv):
                                        f"the cutoffs give {chosen}")
         if kind == "distortion":
             times, values = measure.read_wrdata(folder / "distortion.dat")
-            figures["hd3_db"] = measure.hd3_db(times, values, 50.0, 50e-3, 5)
+            figures["hd3_db"] = measure.hd3_db(times, values, 50.0, 30e-3, 3)
             del figures["record"]
     except measure.MeasureError as error:
         print(f"trim.py: {error}", file=sys.stderr)

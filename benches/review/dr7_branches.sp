@@ -1,4 +1,4 @@
-* CENOTA DR-7: supply current of each block of one OTA, code 3 and code 7, en high and low
+* CENOTA DR-7: supply current of each block of one OTA at code 3 and code 7
 
 .include models_tt.spice
 .include ../../spice/cenota_ota.spice
@@ -36,16 +36,13 @@ voutn outn vcm 0
 
 .control
 set num_threads=1
-foreach state 0 1 2
+foreach state 0 1
   if $state = 1
     alter vcode2 dc = 3.3
   end
-  if $state = 2
-    alter ven dc = 0
-  end
   op
   let total = i(vlocal) + i(vbufp) + i(vbufn) + i(varray) + i(vout) + i(vcmfb)
-  echo "state $state (0 code 3, 1 code 7, 2 en low), currents in A"
+  echo "state $state (0 code 3, 1 code 7), currents in A"
   echo "  local $&i(vlocal) bufp $&i(vbufp) bufn $&i(vbufn) array $&i(varray)"
   echo "  out $&i(vout) cmfb $&i(vcmfb) ota_total $&total"
   echo "  supply source branch (bias block, one OTA, one load) $&i(vsup)"
