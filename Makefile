@@ -39,11 +39,13 @@ unit:
 signoff: netlists
 	signoff run signoff/cenota.toml
 
+# the pending list and the test summary close the log whatever the verdict
 test: netlists
-	python3 tests/run.py
-	signoff run signoff/cenota.toml
-	@echo "== signoff/pending"; cat signoff/pending
-	@cat build/tests.summary
+	@python3 tests/run.py; tests=$$?; \
+	signoff run signoff/cenota.toml; verdict=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	cat build/tests.summary; \
+	test $$tests -eq 0 -a $$verdict -eq 0
 
 clean:
 	rm -rf build

@@ -46,8 +46,8 @@ xgs   vdd vss v1n v1p v1p v1n s1p s1n vcm ib3 b0 b1 b2 cenota_ota
 xg21  vdd vss vcm vcm v1p v1n s1p s1n vcm ib4 b0 b1 b2 cenota_ota
 vinj1p s1p v1p dc 0 ac 0
 vinj1n s1n v1n dc 0 ac 0
-xc1a v1p v1n cap_cmim w=49.51u l=49.51u m=1
-xc1b v1n v1p cap_cmim w=49.51u l=49.51u m=1
+xc1a v1p v1n cap_cmim w=44.90u l=44.90u m=1
+xc1b v1n v1p cap_cmim w=44.90u l=44.90u m=1
 xm1p v1p vss cap_cmim w=25.77u l=25.77u m=1
 xm1n v1n vss cap_cmim w=25.77u l=25.77u m=1
 xw1p v1p vss cparasitic c=50f
@@ -59,8 +59,8 @@ xg45  vdd vss vcm vcm v5p v5n s5p s5n vcm ib5 b0 b1 b2 cenota_ota
 xgl   vdd vss v5n v5p v5p v5n s5p s5n vcm ib6 b0 b1 b2 cenota_ota
 vinj5p s5p v5p dc 0 ac 0
 vinj5n s5n v5n dc 0 ac 0
-xc5a v5p v5n cap_cmim w=48.66u l=48.66u m=1
-xc5b v5n v5p cap_cmim w=48.66u l=48.66u m=1
+xc5a v5p v5n cap_cmim w=43.96u l=43.96u m=1
+xc5b v5n v5p cap_cmim w=43.96u l=43.96u m=1
 xm5p v5p vss cap_cmim w=25.77u l=25.77u m=1
 xm5n v5n vss cap_cmim w=25.77u l=25.77u m=1
 xw5p v5p vss cparasitic c=50f

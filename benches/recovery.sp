@@ -28,26 +28,58 @@ echo "overload_cm_mv = $&depthmv"
 
 * every node must end inside the window, then the last entry into it counts
 let n = length(e1) - 1
-let worstend = 0
-foreach k 1 2 3 4 5
-  let tail = e$k[n]
-  if tail > worstend
-    let worstend = tail
-  end
+let worstend = e1[n]
+let tail = e2[n]
+if tail > worstend
+  let worstend = tail
 end
+let tail = e3[n]
+if tail > worstend
+  let worstend = tail
+end
+let tail = e4[n]
+if tail > worstend
+  let worstend = tail
+end
+let tail = e5[n]
+if tail > worstend
+  let worstend = tail
+end
+let endmv = 1000*worstend
+echo "worst_end_cm_mv = $&endmv"
 if worstend > 0.02
   echo "recovery: a node common mode is still more than 20 mV from vcm at 7.5 ms"
   quit 1
 end
-let back = 1.51m
-foreach k 1 2 3 4 5
-  let tk = -1
-  meas tran tk when e$k=0.02 fall=last
-  if tk > back
-    let back = tk
-  end
+
+* a node that never left the window gives no crossing and keeps its -1
+let t1 = -1
+let t2 = -1
+let t3 = -1
+let t4 = -1
+let t5 = -1
+meas tran t1 when e1=0.02 fall=last
+meas tran t2 when e2=0.02 fall=last
+meas tran t3 when e3=0.02 fall=last
+meas tran t4 when e4=0.02 fall=last
+meas tran t5 when e5=0.02 fall=last
+let last = 1.51m
+if t1 > last
+  let last = t1
 end
-let recoverms = 1000*(back - 1.51m)
+if t2 > last
+  let last = t2
+end
+if t3 > last
+  let last = t3
+end
+if t4 > last
+  let last = t4
+end
+if t5 > last
+  let last = t5
+end
+let recoverms = 1000*(last - 1.51m)
 echo "recover_ms = $&recoverms"
 .endc
 .end

@@ -25,26 +25,58 @@ let e5 = abs((v(outp) + v(outn))/2 - vref)
 
 * every node must end inside the window, then the last entry into it counts
 let n = length(e1) - 1
-let worstend = 0
-foreach k 1 2 3 4 5
-  let tail = e$k[n]
-  if tail > worstend
-    let worstend = tail
-  end
+let worstend = e1[n]
+let tail = e2[n]
+if tail > worstend
+  let worstend = tail
 end
+let tail = e3[n]
+if tail > worstend
+  let worstend = tail
+end
+let tail = e4[n]
+if tail > worstend
+  let worstend = tail
+end
+let tail = e5[n]
+if tail > worstend
+  let worstend = tail
+end
+let endmv = 1000*worstend
+echo "worst_end_cm_mv = $&endmv"
 if worstend > 0.02
   echo "startup: a node common mode is still more than 20 mV from vcm at 6 ms"
   quit 1
 end
-let settle = 0
-foreach k 1 2 3 4 5
-  let tk = -1
-  meas tran tk when e$k=0.02 fall=last
-  if tk > settle
-    let settle = tk
-  end
+
+* a node that never left the window gives no crossing and keeps its -1
+let t1 = -1
+let t2 = -1
+let t3 = -1
+let t4 = -1
+let t5 = -1
+meas tran t1 when e1=0.02 fall=last
+meas tran t2 when e2=0.02 fall=last
+meas tran t3 when e3=0.02 fall=last
+meas tran t4 when e4=0.02 fall=last
+meas tran t5 when e5=0.02 fall=last
+let last = 0
+if t1 > last
+  let last = t1
 end
-let settlems = 1000*settle
+if t2 > last
+  let last = t2
+end
+if t3 > last
+  let last = t3
+end
+if t4 > last
+  let last = t4
+end
+if t5 > last
+  let last = t5
+end
+let settlems = 1000*last
 echo "settle_ms = $&settlems"
 .endc
 .end

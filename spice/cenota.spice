@@ -25,19 +25,20 @@ xg45  vdd vss v4p v4n outp outn outp outn vcm ib10 code0 code1 code2 cenota_ota
 xgl   vdd vss outn outp outp outn outp outn vcm ib11 code0 code1 code2 cenota_ota
 
 * INTEGRATING CAPACITORS
-* Ci = gi*Gm/(2*pi*fc) with a 12.73 pF unit at 20 nS and 250 Hz, g = 0.618 1.618 2.000 1.618 0.618.
+* Ci = gi*Gm/(2*pi*fc) with a 10.62 pF unit: the OTA gives 16.7 nS at 1.0 times nominal, because
+* the buffer gain is 0.80, and 250 Hz falls between codes 3 and 4. g = 0.618 1.618 2.000 1.618 0.618.
 * Each floating bank is two halves with opposite plates on each side, less the 0.5 pF differential
 * of the common-mode caps (and at node 5 the 0.25 pF differential of the 0.5 pF output loads).
-xc1a v1p v1n cap_cmim w=49.51u l=49.51u m=1
-xc1b v1n v1p cap_cmim w=49.51u l=49.51u m=1
-xc2a v2p v2n cap_cmim w=81.80u l=81.80u m=1
-xc2b v2n v2p cap_cmim w=81.80u l=81.80u m=1
-xc3a v3p v3n cap_cmim w=91.17u l=91.17u m=1
-xc3b v3n v3p cap_cmim w=91.17u l=91.17u m=1
-xc4a v4p v4n cap_cmim w=81.80u l=81.80u m=1
-xc4b v4n v4p cap_cmim w=81.80u l=81.80u m=1
-xc5a outp outn cap_cmim w=48.66u l=48.66u m=1
-xc5b outn outp cap_cmim w=48.66u l=48.66u m=1
+xc1a v1p v1n cap_cmim w=44.90u l=44.90u m=1
+xc1b v1n v1p cap_cmim w=44.90u l=44.90u m=1
+xc2a v2p v2n cap_cmim w=74.51u l=74.51u m=1
+xc2b v2n v2p cap_cmim w=74.51u l=74.51u m=1
+xc3a v3p v3n cap_cmim w=83.09u l=83.09u m=1
+xc3b v3n v3p cap_cmim w=83.09u l=83.09u m=1
+xc4a v4p v4n cap_cmim w=74.51u l=74.51u m=1
+xc4b v4n v4p cap_cmim w=74.51u l=74.51u m=1
+xc5a outp outn cap_cmim w=43.96u l=43.96u m=1
+xc5b outn outp cap_cmim w=43.96u l=43.96u m=1
 
 * COMMON-MODE CAPACITORS
 * 1 pF to vss per side loads every common-mode loop
