@@ -32,8 +32,9 @@ def run_trim(kind, gnom, vdd="3.3", temp="27", netlist=None):
 
 class TrimSearch(unittest.TestCase):
     def test_picks_code_above_target(self):
-        # 20 nS: code 3 gives about 234 Hz and code 4 about 264 Hz, 264 is nearer 249 in log ratio
-        result, figures = run_trim("trim", "20n")
+        # the ladder's capacitors are sized for 16.68 nS at 1.0 times nominal and 250 Hz:
+        # code 3 gives about 234 Hz and code 4 about 264 Hz, and 264 is nearer 249 in log ratio
+        result, figures = run_trim("trim", "16.68n")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(figures["code"], 4)
         self.assertAlmostEqual(figures["cutoff_hz"], 250 * 1.057, delta=0.02 * 264)
@@ -41,15 +42,15 @@ class TrimSearch(unittest.TestCase):
         self.assertGreater(figures["atten_db"], 50)
 
     def test_picks_code_below_target(self):
-        # 21 nS: code 3 gives about 246 Hz and code 4 about 277 Hz
-        result, figures = run_trim("trim", "21n")
+        # 17.5 nS: code 3 gives about 246 Hz and code 4 about 277 Hz
+        result, figures = run_trim("trim", "17.5n")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(figures["code"], 3)
-        self.assertAlmostEqual(figures["cutoff_hz"], 262.5 * 0.938, delta=0.02 * 246)
+        self.assertAlmostEqual(figures["cutoff_hz"], 250 * 17.5 / 16.68 * 0.938, delta=0.02 * 246)
 
     def test_conditions_follow_signoff(self):
         # the stand-in has no supply or temperature dependence, so only the op moves
-        result, figures = run_trim("psrr", "20n", vdd="3.0", temp="0")
+        result, figures = run_trim("psrr", "16.68n", vdd="3.0", temp="0")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(figures["code"], 4)
         self.assertIn("psrr_db", figures)
@@ -63,7 +64,7 @@ class TrimSearch(unittest.TestCase):
         self.assertIn("not set", result.stderr)
 
     def test_broken_netlist_fails(self):
-        result, figures = run_trim("trim", "20n", netlist=CASES / "figures_good.log")
+        result, figures = run_trim("trim", "16.68n", netlist=CASES / "figures_good.log")
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(figures, {})
 
