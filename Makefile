@@ -7,7 +7,7 @@ LEAVES := cenota_buffer cenota_array cenota_outstage cenota_cmfb cenota_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BLOCKS := buffer outstage array cmfb bias
 
-.PHONY: all netlists sweep blocks unit signoff test clean
+.PHONY: all netlists sweep blocks review unit signoff test clean
 
 all: netlists sweep
 
@@ -31,6 +31,17 @@ blocks: netlists
 	  ( cd build/blocks/$$block && ngspice -b $(CURDIR)/benches/blocks/$${block}_tb.sp > ../$$block.log 2>&1 ) \
 	    || { echo "block bench $$block failed, see build/blocks/$$block.log"; exit 1; }; \
 	  echo "== $$block"; grep -E '^[a-z][a-z0-9_]* = ' build/blocks/$$block.log; \
+	done
+
+# design review runs at tt, outside CI
+REVIEW := dr2_states dr2_from_vdd dr4_temperature dr6_ota_noise dr7_branches
+review: netlists
+	@mkdir -p build/review
+	@cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/review/
+	@for deck in $(REVIEW); do \
+	  ( cd build/review && ngspice -b $(CURDIR)/benches/review/$$deck.sp > $$deck.log 2>&1 ) \
+	    || { echo "review run $$deck failed, see build/review/$$deck.log"; exit 1; }; \
+	  echo "== $$deck"; grep -E '^[a-z][a-z0-9_]* = |^  |^state' build/review/$$deck.log; \
 	done
 
 unit:

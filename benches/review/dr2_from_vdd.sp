@@ -3,8 +3,9 @@
 .include models_tt.spice
 .include ../fixture.spice
 vsup vsupply 0 dc {vdd}
-.ic v(xdut.v1p)={vdd} v(xdut.v1n)={vdd} v(xdut.v2p)={vdd} v(xdut.v2n)={vdd} v(xdut.v3p)={vdd}
-.ic v(xdut.v3n)={vdd} v(xdut.v4p)={vdd} v(xdut.v4n)={vdd} v(outp)={vdd} v(outn)={vdd}
+.options reltol=1e-4 method=gear rshunt=1e12 klu
+.ic v(xdut.v1p)=3.3 v(xdut.v1n)=3.3 v(xdut.v2p)=3.3 v(xdut.v2n)=3.3 v(xdut.v3p)=3.3
+.ic v(xdut.v3n)=3.3 v(xdut.v4p)=3.3 v(xdut.v4n)=3.3 v(outp)=3.3 v(outn)=3.3
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 .include models_tt.spice
 .include ../fixture.spice
 vsup vsupply 0 dc {vdd}
+.options reltol=1e-4 method=gear rshunt=1e12 klu
 .nodeset v(xdut.v1p)=0 v(xdut.v1n)=0 v(xdut.v2p)=0 v(xdut.v2n)=0 v(xdut.v3p)=0
 .nodeset v(xdut.v3n)=0 v(xdut.v4p)=0 v(xdut.v4n)=0 v(outp)=0 v(outn)=0
 
