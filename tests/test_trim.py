@@ -11,14 +11,14 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = pathlib.Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
-def run_trim(kind, gnom, vdd="3.3", temp="27", netlist=None):
+def run_trim(kind, gnom, vdd="3.3", temp="27", netlist=None, cells="standin_cells.spice.in"):
     """trim.py on the behavioural stand-in ladder, as signoff would call it."""
     folder = pathlib.Path(tempfile.mkdtemp(prefix="trimtest"))
     header = folder / "header.spice"
     header.write_text(f".lib {MODELS}/cornerCAP.lib cap_typ\n.temp {temp}\n.param vdd={vdd}\n")
     if netlist is None:
         netlist = folder / "cells.spice"
-        netlist.write_text((CASES / "standin_cells.spice.in").read_text().replace("GNOM", gnom))
+        netlist.write_text((CASES / cells).read_text().replace("GNOM", gnom))
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                        SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd, SIGNOFF_TEMP=temp)
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "trim.py"), kind],
@@ -55,6 +55,13 @@ class TrimSearch(unittest.TestCase):
         self.assertEqual(figures["code"], 4)
         self.assertIn("psrr_db", figures)
         self.assertLess(figures["cm_err_mv"], 20)
+
+    def test_search_runs_at_3v3_whatever_the_measured_supply(self):
+        # this stand-in's Gm follows the input common mode, which must sit at 1.65 V in the search
+        for vdd in ("3.0", "3.6"):
+            result, figures = run_trim("trim", "16.68n", vdd=vdd, cells="standin_cm_cells.spice.in")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(figures["code"], 4, f"search at {vdd} V measured supply")
 
     def test_missing_environment_fails(self):
         environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
