@@ -56,8 +56,9 @@ class TrimSearch(unittest.TestCase):
         self.assertIn("psrr_db", figures)
         self.assertLess(figures["cm_err_mv"], 20)
 
-    def test_search_runs_at_3v3_whatever_the_measured_supply(self):
-        # this stand-in's Gm follows the input common mode, which must sit at 1.65 V in the search
+    def test_same_code_at_every_measured_supply(self):
+        # the search runs at 3.3 V whatever supply signoff gives; this stand-in's Gm also follows
+        # the input common mode, which reaches the ladder through Gin only
         for vdd in ("3.0", "3.6"):
             result, figures = run_trim("trim", "16.68n", vdd=vdd, cells="standin_cm_cells.spice.in")
             self.assertEqual(result.returncode, 0, result.stderr)
