@@ -38,6 +38,7 @@ REVIEW := dr2_states dr2_from_vdd dr4_temperature dr6_ota_noise dr7_branches
 review: netlists
 	@mkdir -p build/review
 	@cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/review/
+	@python3 benches/review/expose_nodes.py build/review/cenota_exposed.spice
 	@for deck in $(REVIEW); do \
 	  ( cd build/review && ngspice -b $(CURDIR)/benches/review/$$deck.sp > $$deck.log 2>&1 ) \
 	    || { echo "review run $$deck failed, see build/review/$$deck.log"; exit 1; }; \

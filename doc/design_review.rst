@@ -36,7 +36,10 @@ comes from the schematic netlists at tt, 27 C, unless it says otherwise.
        ends 2.8 mV from it. Bench recovery at tt: node 1 falls 299 mV during the 1 ms overload and is
        back within 20 mV 0.12 ms after the input returns. Both run at tt, ss and ff in every signoff
        run. Review deck dr2_states (tt): an operating point started with every integrator node at
-       0 V converges to within 2.8 mV of vcm. DR2_VDD
+       0 V converges to within 2.8 mV of vcm. The run from every node at vdd (review deck dr2_from_vdd, nodes
+       held at vdd through bench switches and released at 0.11 ms) is still open: its transient
+       reached only 0.96 ms in 27 minutes of one core, so no settling figure came out of it. A
+       first attempt that started the nodes at vdd with the supply at 0 V aborted at 41 us.
    * - DR-3
      - Supply-dependent Isb and 3% to 6% mismatch of small output copies give 15 dB to 20 dB of
        PSRR.

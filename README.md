@@ -39,7 +39,47 @@ iref, en ---> cenota_bias ---> ibias0..11, one per OTA        code[2:0], vcm ---
 
 ## Results
 
-The last whole `signoff run` is quoted below. RESULTS_PLACEHOLDER
+The figures below come from the whole `signoff run signoff/cenota.toml` of the CI run on a
+clean clone of commit c9a456c, on the schematic netlists (xschem leaves, hand-written OTA and ladder),
+at the three corners tt (3.3 V, 27 C), ss (3.0 V, 0 C, wcs passives) and ff (3.6 V, 70 C, bcs
+passives). The trimmed rows also run at 0 C and 70 C with 3.0 V and 3.6 V at every corner, and
+the mismatch rows use ten fixed seeds. Nothing here comes from a layout or a model. That run took
+71 minutes on 8 cores (4238 s), against the 30 minutes the project aims at, and ended in SIGNOFF
+FAIL, because the start-up row at ss and the en-low current at ff were not yet on the pending
+list. Both are listed now, with the reasons below, so the same run now ends in SIGNOFF OPEN.
+Nothing on the pending list is signed off.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| -3 dB cutoff after trim | 200 Hz to 300 Hz | 216.7 Hz to 278.5 Hz | tt 70 C 3.0 V, ss 0 C 3.6 V | met |
+| attenuation at 1 kHz | at least 45 dB | 56.8 dB | ss 0 C 3.6 V | met |
+| passband gain at 10 Hz | -1 dB to 1 dB | -0.013 dB | ff 70 C 3.6 V | met |
+| code span (code 7 over code 0) | 2.0 to 2.45 | 2.216 | tt | met |
+| largest code step | at most 18% | 13.5% | tt | met |
+| smallest code step | at least 5% | 10.6% | tt | met |
+| HD3, 100 mVpp at 50 Hz | at least 40 dB (50 dB stretch at tt) | 60.6 dB | tt | met |
+| input-referred noise, 0.5 Hz to 250 Hz | at most 300 uVrms | 102 uVrms | ff | met |
+| differential PSRR at 100 Hz, ten samples | at least 40 dB (60 dB stretch at tt) | 65.8 dB (68.3 dB at tt) | ff sample 4 | met |
+| untrimmed output offset, ten samples | reported | 24.6 mV | | measured |
+| CMFB loop phase margin, every code | at least 55 deg | 106.3 deg | ss code 4 | met |
+| buffer peaking, codes 0 and 7 | at most 1 dB | 0 dB | | met |
+| start-up to 20 mV of vcm | at most 5 ms | 0.30 ms at tt and ff | ss | not measured at ss, pending |
+| power, code 3 | at most 80 uW | 66.1 uW | tt | met |
+| recovery after 1 ms at vss | at most 5 ms | 0.13 ms | ss | met (project row) |
+| supply current with en low | at most 100 nA | 152 nA | ff | missed (project row), pending |
+| buffer standby current over 3.0 V to 3.6 V | at most 20% | 2.1% | ss | met (project row) |
+| supply injection of one OTA, ten samples | at most 70 pA/V | 10.4 pA/V | ff sample 10 | met (project row) |
+| node common modes before each measurement | at most 20 mV | 16.5 mV | ss psrr sample 5 | met (project rows) |
+| model cutoff against transistors | at most 5% | | | model not built, pending |
+
+At tt the eight codes give 167.7, 190.3, 212.6, 235.1, 264.3, 300.0, 335.6 and 371.6 Hz, and the
+trim search picks code 3 at tt, 5 at ss and 2 at ff. The planted fault (the b1 branch drawn with
+the b0 branch's two unit fingers) was caught by the faults check of that run.
+
+The open items are in signoff/pending. The start-up transient at ss stops with "timestep too
+small" during the supply ramp, so that row has no figure there. The disabled ladder leaks 152 nA
+at ff and 70 C, over the project's own 100 nA row. Every ladder operating point needs gmin
+stepping, which is why the CI run is more than twice its 30-minute aim.
 
 ## Ports
 
