@@ -26,16 +26,18 @@ comes from the schematic netlists at tt, 27 C, unless it says otherwise.
      - Bench isb (signoff sim, tt): Isb of buffer P is 295.9, 298.7 and 302.1 nA at 3.0, 3.3 and
        3.6 V, a change of 2.1% (project row isb_supply, at most 20%, run at tt, ss and ff in every
        signoff run). One OTA with the bias block draws 2.94 uA with en high and 6.4 nA with en low.
+       In the whole CI run of commit c9a456c the change is 2.13% at ss and 2.0% at ff.
    * - DR-2
      - With every node at 0 V each follower is cut off, every NMOS copy sinks about 1 uA and the
        CMFB cannot lift the node, so the all-low state is a valid solution.
      - blocks the design
      - A limiter (ML) in the floating PMOS drain keeps I(M6) under 4 Isb when M1 is off. Each CMFB
        has clamps that conduct beyond 0.3 V of error and give about 200 nA into the sense node.
-     - Bench startup at tt: every node common mode is within 20 mV of vcm well inside 1 ms and
-       ends 2.8 mV from it. Bench recovery at tt: node 1 falls 299 mV during the 1 ms overload and is
-       back within 20 mV 0.12 ms after the input returns. Both run at tt, ss and ff in every signoff
-       run. Review deck dr2_states (tt): an operating point started with every integrator node at
+     - Whole CI run of commit c9a456c: bench startup settles every node common mode to within
+       20 mV of vcm in 0.30 ms at tt and ff, and at ss its transient stops with "timestep too
+       small" at 44 us, so that corner is open and listed. Bench recovery: node 1 falls 292 mV to
+       313 mV during the 1 ms overload and is back within 20 mV 0.12 ms to 0.13 ms after the input
+       returns, at every corner. Review deck dr2_states (tt): an operating point started with every integrator node at
        0 V converges to within 2.8 mV of vcm. The run from every node at vdd (review deck dr2_from_vdd, nodes
        held at vdd through bench switches and released at 0.11 ms) is still open: its transient
        reached only 0.96 ms in 27 minutes of one core, so no settling figure came out of it. A
@@ -47,7 +49,8 @@ comes from the schematic netlists at tt, 27 C, unless it says otherwise.
      - Isb no longer follows vdd (DR-1). The copies are 40 um2 and cascoded.
      - Bench injection (signoff sim, tt, ten mismatch samples): at most 7.8 pA/V of
        differential output current per volt on vdd at 100 Hz, against the 70 pA/V budget (project
-       row supply_injection, run at tt, ss and ff). The psrr bench runs at every corner.
+       row supply_injection). In the whole CI run of commit c9a456c the worst sample gives 10.4 pA/V
+       (ff) and the worst PSRR is 65.8 dB (ff, 68.3 dB at tt).
    * - DR-4
      - A worst code step of 15.8% plus temperature, supply and mismatch spread exceeds the
        200 Hz to 300 Hz window.
@@ -56,7 +59,8 @@ comes from the schematic netlists at tt, 27 C, unless it says otherwise.
        scales by 1.57. The trim search picks the code nearest 249 Hz in log ratio.
      - Review deck dr4_temperature (tt, 3.3 V, code 3): 246.6, 235.1 and 217.7 Hz at 0, 27 and 70 C,
        so the cutoff follows T^-0.55, not the T^-0.85 the budget assumed, and the temperature
-       factors are 1.049 and 0.926 instead of 1.083 and 0.892.The trim bench runs at all twelve combinations in every signoff run. The run
+       factors are 1.049 and 0.926 instead of 1.083 and 0.892. In the whole CI run of commit c9a456c
+       the trimmed cutoff lies between 216.7 Hz and 278.5 Hz over all twelve combinations. The run
        with the capacitors scaled so that the 27 C cutoff falls mid-step is still to come, outside CI.
    * - DR-5
      - The model's capacitance taken from drawn area misses the MIM corner by 10%.
@@ -70,14 +74,16 @@ comes from the schematic netlists at tt, 27 C, unless it says otherwise.
      - The CMFB injects its correction at the buffer outputs, ahead of the 1/100 mirror.
      - Review deck dr6_ota_noise (tt, code 3): one OTA gives 49.8 uVrms input-referred from
        0.5 Hz to 250 Hz against the 75 uV budget. The output copies give 47.4 uV, each buffer 10.4 uV,
-       the CMFB 4.2 uV and the array 1.7 uV. The noise bench runs at every corner.
+       the CMFB 4.2 uV and the array 1.7 uV. The noise bench of the whole CI run of commit c9a456c
+       gives 90.7, 70.5 and 102 uVrms for the filter at tt, ss and ff.
    * - DR-7
      - A short replica needs 0.3 uA of IG and brings the filter to 62 uW.
      - degrades margin
      - The replica is three long array halves in parallel at IG = 100 nA (225 nA with b2).
      - Review deck dr7_branches (tt): one OTA draws 1.51 uA at code 3 (local bias 104 nA,
        each buffer 471 nA, array 104 nA, output stage 57 nA, CMFB 306 nA) and 1.67 uA at code 7.
-       Bench power at tt: 66.1 uW for the whole filter, against 80 uW.
+       Bench power in the whole CI run of commit c9a456c: 66.1 uW for the whole filter at tt,
+       against 80 uW.
 
 Second review
 -------------

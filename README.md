@@ -77,7 +77,7 @@ trim search picks code 3 at tt, 5 at ss and 2 at ff. The planted fault (the b1 b
 the b0 branch's two unit fingers) was caught by the faults check of that run.
 
 The open items are in signoff/pending. The start-up transient at ss stops with "timestep too
-small" during the supply ramp, so that row has no figure there. The disabled ladder leaks 152 nA
+small" 44 us after the start, just after the supply ramp, so that row has no figure there. The disabled ladder leaks 152 nA
 at ff and 70 C, over the project's own 100 nA row. Every ladder operating point needs gmin
 stepping, which is why the CI run is more than twice its 30-minute aim.
 
