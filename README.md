@@ -42,12 +42,11 @@ iref, en ---> cenota_bias ---> ibias0..11, one per OTA        code[2:0], vcm ---
 The figures below come from the whole `signoff run signoff/cenota.toml` of the CI run on a
 clean clone of commit c9a456c, on the schematic netlists (xschem leaves, hand-written OTA and ladder),
 at the three corners tt (3.3 V, 27 C), ss (3.0 V, 0 C, wcs passives) and ff (3.6 V, 70 C, bcs
-passives). The trimmed rows also run at 0 C and 70 C with 3.0 V and 3.6 V at every corner, and
-the mismatch rows use ten fixed seeds. Nothing here comes from a layout or a model. That run took
+passives). The trimmed rows run at 0 C and 70 C with 3.0 V and 3.6 V on every corner's process,
+after the code is chosen at 27 C and 3.3 V, and the mismatch rows use ten fixed seeds. Nothing here comes from a layout or a model. That run took
 71 minutes on 8 cores (4238 s), against the 30 minutes the project aims at, and ended in SIGNOFF
 FAIL, because the start-up row at ss and the en-low current at ff were not yet on the pending
-list. Both are listed now, with the reasons below, so the same run now ends in SIGNOFF OPEN.
-Nothing on the pending list is signed off.
+list. Both are listed now, with the reasons below. Nothing on the pending list is signed off.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -124,6 +123,7 @@ means signed off; `SIGNOFF OPEN` means that every failing item is on the pending
 |---|---|
 | `make` | netlists the leaves and runs the typical code sweep, printing the eight cutoffs |
 | `make blocks` | runs the block testbenches at tt and prints their figures |
+| `make review` | runs the design review decks at tt (outside CI) |
 | `make test` | the CI run: the project's tests, then `signoff run signoff/cenota.toml`, then the pending list |
 
 `.ci/run` calls `make test` on a clean clone.
