@@ -8,6 +8,8 @@ rsup vsupply vdd 10
 vgnd vss 0 0
 vvcm vcmsource 0 dc {vdd/2}
 rvcm vcmsource vcm 10k
+ven en 0 dc {vdd}
+venb enb 0 dc 0
 vcode0 b0 0 dc {vdd*(code - 2*floor(code/2))}
 vcode1 b1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode2 b2 0 dc {vdd*floor(code/4)}
@@ -40,10 +42,10 @@ csn inn vss 10p
 * NODE 1
 * Gin twice, Gs and G21; node 2 is held at vcm
 * vinj1p and vinj1n sit between the node and every sense input
-xgin1 vdd vss inp inn v1p v1n s1p s1n vcm ib1 b0 b1 b2 cenota_ota
-xgin2 vdd vss inp inn v1p v1n s1p s1n vcm ib2 b0 b1 b2 cenota_ota
-xgs   vdd vss v1n v1p v1p v1n s1p s1n vcm ib3 b0 b1 b2 cenota_ota
-xg21  vdd vss vcm vcm v1p v1n s1p s1n vcm ib4 b0 b1 b2 cenota_ota
+xgin1 vdd vss inp inn v1p v1n s1p s1n vcm ib1 b0 b1 b2 en enb cenota_ota
+xgin2 vdd vss inp inn v1p v1n s1p s1n vcm ib2 b0 b1 b2 en enb cenota_ota
+xgs   vdd vss v1n v1p v1p v1n s1p s1n vcm ib3 b0 b1 b2 en enb cenota_ota
+xg21  vdd vss vcm vcm v1p v1n s1p s1n vcm ib4 b0 b1 b2 en enb cenota_ota
 vinj1p s1p v1p dc 0 ac 0
 vinj1n s1n v1n dc 0 ac 0
 xc1a v1p v1n cap_cmim w=44.90u l=44.90u m=1
@@ -55,8 +57,8 @@ xw1n v1n vss cparasitic c=50f
 
 * NODE 5
 * G45 and GL with the 0.5 pF output loads; node 4 is held at vcm
-xg45  vdd vss vcm vcm v5p v5n s5p s5n vcm ib5 b0 b1 b2 cenota_ota
-xgl   vdd vss v5n v5p v5p v5n s5p s5n vcm ib6 b0 b1 b2 cenota_ota
+xg45  vdd vss vcm vcm v5p v5n s5p s5n vcm ib5 b0 b1 b2 en enb cenota_ota
+xgl   vdd vss v5n v5p v5p v5n s5p s5n vcm ib6 b0 b1 b2 en enb cenota_ota
 vinj5p s5p v5p dc 0 ac 0
 vinj5n s5n v5n dc 0 ac 0
 xc5a v5p v5n cap_cmim w=43.96u l=43.96u m=1

@@ -13,6 +13,8 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=b1}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=b2}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=nbias}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=pbias}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=en}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=enb}
 T {ARRAY BASE} -200 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MA l=84u w=4.5u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=ra}
@@ -132,18 +134,17 @@ C {lab_pin.sym} 1620 890 0 1 {name=l81 lab=sw2}
 C {lab_pin.sym} 1580 920 0 0 {name=l82 lab=b2}
 C {lab_pin.sym} 1620 950 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1620 920 0 1 {name=l84 lab=vss}
-T {WIRE LOAD} -200 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1160 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1130 0 1 {name=l85 lab=ra}
-C {lab_pin.sym} 0 1190 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 1160 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 160 1130 0 1 {name=l87 lab=rb}
-C {lab_pin.sym} 160 1190 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 1160 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 320 1130 0 1 {name=l89 lab=mid}
-C {lab_pin.sym} 320 1190 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 1160 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 480 1130 0 1 {name=l91 lab=vg}
-C {lab_pin.sym} 480 1190 0 1 {name=l92 lab=vss}
-T {estimated routing along the array} 640 1150 0 0 0.2 0.2 {}
+T {DISABLED STATE} -200 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1160 0 0 {name=MOVG l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1130 0 1 {name=l85 lab=vg}
+C {lab_pin.sym} -20 1160 0 0 {name=l86 lab=enb}
+C {lab_pin.sym} 20 1190 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 20 1160 0 1 {name=l88 lab=vss}
+T {array gate at vss with en low} -60 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 1160 0 0 {name=MOPM l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1190 0 1 {name=l89 lab=pmir}
+C {lab_pin.sym} 300 1160 0 0 {name=l90 lab=en}
+C {lab_pin.sym} 340 1130 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 340 1160 0 1 {name=l92 lab=vdd}
+T {b2 mirror off with en low} 320 1220 0 0 0.2 0.2 {}
 T {typed out by xschem/generators/array.py, edit the script and run it again} 0 -260 0 0 0.3 0.3 {}

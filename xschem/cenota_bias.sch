@@ -8,18 +8,19 @@ C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=iref}
 C {ipin.sym} -300 120 0 0 {name=p4 lab=en}
-C {opin.sym} -300 160 0 0 {name=p5 lab=ibias0}
-C {opin.sym} -300 200 0 0 {name=p6 lab=ibias1}
-C {opin.sym} -300 240 0 0 {name=p7 lab=ibias2}
-C {opin.sym} -300 280 0 0 {name=p8 lab=ibias3}
-C {opin.sym} -300 320 0 0 {name=p9 lab=ibias4}
-C {opin.sym} -300 360 0 0 {name=p10 lab=ibias5}
-C {opin.sym} -300 400 0 0 {name=p11 lab=ibias6}
-C {opin.sym} -300 440 0 0 {name=p12 lab=ibias7}
-C {opin.sym} -300 480 0 0 {name=p13 lab=ibias8}
-C {opin.sym} -300 520 0 0 {name=p14 lab=ibias9}
-C {opin.sym} -300 560 0 0 {name=p15 lab=ibias10}
-C {opin.sym} -300 600 0 0 {name=p16 lab=ibias11}
+C {opin.sym} -300 160 0 0 {name=p5 lab=enb}
+C {opin.sym} -300 200 0 0 {name=p6 lab=ibias0}
+C {opin.sym} -300 240 0 0 {name=p7 lab=ibias1}
+C {opin.sym} -300 280 0 0 {name=p8 lab=ibias2}
+C {opin.sym} -300 320 0 0 {name=p9 lab=ibias3}
+C {opin.sym} -300 360 0 0 {name=p10 lab=ibias4}
+C {opin.sym} -300 400 0 0 {name=p11 lab=ibias5}
+C {opin.sym} -300 440 0 0 {name=p12 lab=ibias6}
+C {opin.sym} -300 480 0 0 {name=p13 lab=ibias7}
+C {opin.sym} -300 520 0 0 {name=p14 lab=ibias8}
+C {opin.sym} -300 560 0 0 {name=p15 lab=ibias9}
+C {opin.sym} -300 600 0 0 {name=p16 lab=ibias10}
+C {opin.sym} -300 640 0 0 {name=p17 lab=ibias11}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=enb}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}

@@ -13,6 +13,8 @@ C {opin.sym} -300 200 0 0 {name=p6 lab=cp}
 C {opin.sym} -300 240 0 0 {name=p7 lab=cn}
 C {ipin.sym} -300 280 0 0 {name=p8 lab=nbias}
 C {ipin.sym} -300 320 0 0 {name=p9 lab=pbias}
+C {ipin.sym} -300 360 0 0 {name=p10 lab=en}
+C {ipin.sym} -300 400 0 0 {name=p11 lab=enb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MTA l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ta}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
@@ -211,25 +213,33 @@ C {lab_pin.sym} 2120 970 0 1 {name=l141 lab=hdn}
 C {lab_pin.sym} 2120 1030 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 2080 1000 0 0 {name=l143 lab=nbias}
 C {lab_pin.sym} 2120 1000 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CWCP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l145 lab=cp}
-C {lab_pin.sym} 0 1230 0 1 {name=l146 lab=vss}
-T {route to buffer P} -40 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1200 0 0 {name=CWCN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=l147 lab=cn}
-C {lab_pin.sym} 420 1230 0 1 {name=l148 lab=vss}
-T {route to buffer N} 380 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1200 0 0 {name=CWX model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 840 1170 0 1 {name=l149 lab=x}
-C {lab_pin.sym} 840 1230 0 1 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1260 1200 0 0 {name=CWZ model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1260 1170 0 1 {name=l151 lab=z}
-C {lab_pin.sym} 1260 1230 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1680 1200 0 0 {name=CWSP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1680 1170 0 1 {name=l153 lab=senp}
-C {lab_pin.sym} 1680 1230 0 1 {name=l154 lab=vss}
-T {sense line from the node} 1640 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=CWSN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 1170 0 1 {name=l155 lab=senn}
-C {lab_pin.sym} 2100 1230 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MOX l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 1 {name=l145 lab=x}
+C {lab_pin.sym} 20 1170 0 1 {name=l146 lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l147 lab=en}
+C {lab_pin.sym} 20 1200 0 1 {name=l148 lab=vdd}
+T {source copies off with en low} -40 1255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=MOY l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1230 0 1 {name=l149 lab=y}
+C {lab_pin.sym} 440 1170 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 400 1200 0 0 {name=l151 lab=en}
+C {lab_pin.sym} 440 1200 0 1 {name=l152 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 1200 0 0 {name=MOZ l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 1170 0 1 {name=l153 lab=z}
+C {lab_pin.sym} 860 1230 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 820 1200 0 0 {name=l155 lab=enb}
+C {lab_pin.sym} 860 1200 0 1 {name=l156 lab=vss}
+T {sink copies off with en low} 800 1255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1200 0 0 {name=MOVL l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1170 0 1 {name=l157 lab=vl}
+C {lab_pin.sym} 1280 1230 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 1240 1200 0 0 {name=l159 lab=enb}
+C {lab_pin.sym} 1280 1200 0 1 {name=l160 lab=vss}
+T {low clamps off} 1220 1255 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MOVH l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1230 0 1 {name=l161 lab=vh}
+C {lab_pin.sym} 1700 1170 0 1 {name=l162 lab=vdd}
+C {lab_pin.sym} 1660 1200 0 0 {name=l163 lab=en}
+C {lab_pin.sym} 1700 1200 0 1 {name=l164 lab=vdd}
+T {high clamps off} 1640 1255 0 0 0.2 0.2 {}
 T {typed out by xschem/generators/cmfb.py, edit the script and run it again} 0 -260 0 0 0.3 0.3 {}

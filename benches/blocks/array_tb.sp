@@ -21,7 +21,7 @@ Vb2 b2 0 0
 * ARRAY ENDS
 Vra ra 0 dc 0.905 ac 1
 Vrb rb 0 0.895
-Xarray vdd vss ra rb b0 b1 b2 nbias pbias cenota_array
+Xarray vdd vss ra rb b0 b1 b2 nbias pbias vdd vss cenota_array
 
 * Differential array current as a voltage, 1 V per A, so that .noise can read it.
 Bsense isense 0 V = 0.5*(i(Vrb) - i(Vra))

@@ -17,8 +17,8 @@ XMPB pbias pbias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 m=1
 * BUFFER UNDER TEST AND THE FAR END OF THE ARRAY
 Vin in 0 dc {vsup/2} ac 1 sin({vsup/2} {swing} 50)
 Vfar far 0 dc {vsup/2} sin({vsup/2} {-swing} 50)
-Xbuf vddb 0 in out gp gn nbias pbias cenota_buffer
-Xfar vdd 0 far outfar gpfar gnfar nbias pbias cenota_buffer
+Xbuf vddb 0 in out gp gn nbias pbias vddb 0 cenota_buffer
+Xfar vdd 0 far outfar gpfar gnfar nbias pbias vdd 0 cenota_buffer
 Rarr out outfar 331k noisy=0
 Iout 0 out dc 0 ac 0
 

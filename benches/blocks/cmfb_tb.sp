@@ -32,7 +32,7 @@ ecn cn 0 vol='v(vref)-0.75'
 hcp np 0 ecp 1e12
 hcn nn 0 ecn 1e12
 
-XDUT vdd vss senp senn vcm cp cn nbias pbias cenota_cmfb
+XDUT vdd vss senp senn vcm cp cn nbias pbias vdd vss cenota_cmfb
 
 .control
 set num_threads=1

@@ -17,14 +17,14 @@ XMPB pbias pbias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 m=1
 * BUFFERS AND ARRAY
 Vinp inp 0 dc {vsup/2} ac 0.5
 Vinn inn 0 dc {vsup/2} ac -0.5
-Xbufp vdd 0 inp bufp gpp gnp nbias pbias cenota_buffer
-Xbufn vdd 0 inn bufn gpn gnn nbias pbias cenota_buffer
+Xbufp vdd 0 inp bufp gpp gnp nbias pbias vdd 0 cenota_buffer
+Xbufn vdd 0 inn bufn gpn gnn nbias pbias vdd 0 cenota_buffer
 Rarr bufp bufn 490k noisy=0
 Ccmfbp bufp 0 0.3p
 Ccmfbn bufn 0 0.3p
 
 * OUTPUT STAGE WITH ITS OUTPUTS HELD AT VCM
-Xout vdd 0 gpp gnp gpn gnn outp outn nbias pbias cenota_outstage
+Xout vdd 0 gpp gnp gpn gnn outp outn nbias pbias vdd 0 cenota_outstage
 Voutp outp 0 dc {vsup/2} ac 0
 Voutn outn 0 dc {vsup/2} ac 0
 Hsensep sensep 0 Voutp 1

@@ -13,7 +13,7 @@ ven en 0 dc {vdd}
 vcode0 b0 0 dc {vdd}
 vcode1 b1 0 dc {vdd}
 vcode2 b2 0 dc 0
-xbias vdd 0 iref en ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
+xbias vdd 0 iref en enb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
 xload1 ib1 ib1 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
 
 * ONE OTA, EACH BLOCK ON ITS OWN AMMETER
@@ -26,11 +26,11 @@ vcmfb vdd dcmfb 0
 XMNB ib0 ib0 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
 XMNP pbias ib0 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
 XMPB pbias pbias dlocal dlocal sg13_hv_pmos w=2u l=10u ng=1 m=1
-xbufp dbufp 0 vcm bufp gpp gnp ib0 pbias cenota_buffer
-xbufn dbufn 0 vcm bufn gpn gnn ib0 pbias cenota_buffer
-xarray darray 0 bufp bufn b0 b1 b2 ib0 pbias cenota_array
-xout dout 0 gpp gnp gpn gnn outp outn ib0 pbias cenota_outstage
-xcmfb dcmfb 0 outp outn vcm bufp bufn ib0 pbias cenota_cmfb
+xbufp dbufp 0 vcm bufp gpp gnp ib0 pbias dbufp 0 cenota_buffer
+xbufn dbufn 0 vcm bufn gpn gnn ib0 pbias dbufn 0 cenota_buffer
+xarray darray 0 bufp bufn b0 b1 b2 ib0 pbias darray 0 cenota_array
+xout dout 0 gpp gnp gpn gnn outp outn ib0 pbias dout 0 cenota_outstage
+xcmfb dcmfb 0 outp outn vcm bufp bufn ib0 pbias dcmfb 0 cenota_cmfb
 voutp outp vcm 0
 voutn outn vcm 0
 

@@ -29,7 +29,8 @@ def text(x, y, s):
 # ports, in subcircuit order
 for i, (sym, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("iopin", "ra"), ("iopin", "rb"),
                                 ("ipin", "b0"), ("ipin", "b1"), ("ipin", "b2"),
-                                ("ipin", "nbias"), ("ipin", "pbias")]):
+                                ("ipin", "nbias"), ("ipin", "pbias"),
+                                ("ipin", "en"), ("ipin", "enb")]):
     out.append(f"C {{{sym}.sym}} -400 {i * 40} 0 0 {{name=p{i + 1} lab={net}}}")
 
 PITCH = 160
@@ -73,11 +74,12 @@ mos("nmos", 9 * PITCH, 920, "MN2S2", "mid", "nbias", "sw2", "vss", "1u", "40u")
 text(8 * PITCH, 980, "1 + 1/4 unit, returns the extra IG")
 mos("nmos", 10 * PITCH, 920, "MS2", "sw2", "b2", "vss", "vss", "1u", "1u")
 
-# wire load
-text(-200, 1060, "WIRE LOAD")
-for i, (net, value) in enumerate((("ra", "20f"), ("rb", "20f"), ("mid", "10f"), ("vg", "20f"))):
-    cap(i * PITCH, 1160, f"C{i + 1}", net, value)
-text(4 * PITCH, 1150, "estimated routing along the array")
+# disabled state
+text(-200, 1060, "DISABLED STATE")
+mos("nmos", 0, 1160, "MOVG", "vg", "enb", "vss", "vss", "1u", "1u")
+text(-60, 1220, "array gate at vss with en low")
+mos("pmos", 2 * PITCH, 1160, "MOPM", "pmir", "en", "vdd", "vdd", "1u", "1u")
+text(2 * PITCH, 1220, "b2 mirror off with en low")
 
 with open(sys.argv[1], "w") as handle:
     handle.write("\n".join(out) + "\n")

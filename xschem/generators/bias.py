@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from table import write, mos, cpara
 
-ports = [("vdd", "io"), ("vss", "io"), ("iref", "in"), ("en", "in")] + [(f"ibias{k}", "out") for k in range(12)]
+ports = [("vdd", "io"), ("vss", "io"), ("iref", "in"), ("en", "in"), ("enb", "out")] + [(f"ibias{k}", "out") for k in range(12)]
 d = []
 N, P = "nmos", "pmos"
 

@@ -10,7 +10,8 @@ for arg in sys.argv[2:]:
     P[k] = v
 
 pins = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "in"), ("opin", "out"), ("opin", "gp"),
-        ("opin", "gn"), ("ipin", "nbias"), ("ipin", "pbias")]
+        ("opin", "gn"), ("ipin", "nbias"), ("ipin", "pbias"),
+        ("ipin", "en"), ("ipin", "enb")]
 dev = []
 
 # follower and its bias
@@ -51,9 +52,16 @@ dev.append(dict(name="MDP", kind="p", d="vbp", g="vbp", s="dp", b="vdd", w=P["wd
                 note="MFP at half current, widened to trim Isb to 300 nA"))
 dev += stack("MSP", "n", "vbp", "vss", "nbias", "vss", int(P["ns"]), "1u", "10u", note=f"{100 / int(P['ns']):.1f} nA")
 
-caps = [dict(name="C1", symbol="cap_cpara", plus="gp", minus="vss", value="20f", note="wire"),
-        dict(name="C2", symbol="cap_cpara", plus="gn", minus="vss", value="20f", note="wire"),
-        dict(name="C3", symbol="cap_cpara", plus="out", minus="vss", value="20f", note="wire")]
+# disabled state
+dev.append(dict(name="MOGP", kind="p", d="gp", g="en", s="vdd", b="vdd", w="1u", l="1u",
+                note="M5 and its copies off with en low"))
+dev.append(dict(name="MOGN", kind="n", d="gn", g="enb", s="vss", b="vss", w="1u", l="1u",
+                note="M6 and its copies off with en low"))
+dev.append(dict(name="MOBN", kind="n", d="vbn", g="enb", s="vss", b="vss", w="1u", l="1u",
+                note="floating pair off, vbn would decay only by leakage"))
+dev.append(dict(name="MOBP", kind="p", d="vbp", g="en", s="vdd", b="vdd", w="1u", l="1u"))
+
+caps = []
 if P["cgp"]:
     caps.append(dict(name="CC", symbol="cap_cmim", plus="gp", minus="vdd", value=(P["cgp"], P["cgp"]),
                      note="loop compensation"))

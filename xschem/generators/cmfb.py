@@ -5,7 +5,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from table import write, mos, cpara
 
 ports = [("vdd", "io"), ("vss", "io"), ("senp", "in"), ("senn", "in"), ("vcm", "in"),
-         ("cp", "out"), ("cn", "out"), ("nbias", "in"), ("pbias", "in")]
+         ("cp", "out"), ("cn", "out"), ("nbias", "in"), ("pbias", "in"), ("en", "in"), ("enb", "in")]
 d = []
 N, P = "nmos", "pmos"
 
@@ -59,13 +59,12 @@ d.append(mos("MHLP2", N, "hdp", "nbias", "vss", "vss", "1u", "10u"))
 d.append(mos("MHLN1", N, "hdn", "nbias", "vss", "vss", "1u", "10u"))
 d.append(mos("MHLN2", N, "hdn", "nbias", "vss", "vss", "1u", "10u"))
 
-# wire loads
-d.append(cpara("CWCP", "cp", "vss", "10f", "route to buffer P"))
-d.append(cpara("CWCN", "cn", "vss", "10f", "route to buffer N"))
-d.append(cpara("CWX", "x", "vss", "5f"))
-d.append(cpara("CWZ", "z", "vss", "5f"))
-d.append(cpara("CWSP", "senp", "vss", "10f", "sense line from the node"))
-d.append(cpara("CWSN", "senn", "vss", "10f"))
+# disabled state, every diode-held gate at its off rail
+d.append(mos("MOX", P, "x", "en", "vdd", "vdd", "1u", "1u", "source copies off with en low"))
+d.append(mos("MOY", P, "y", "en", "vdd", "vdd", "1u", "1u"))
+d.append(mos("MOZ", N, "z", "enb", "vss", "vss", "1u", "1u", "sink copies off with en low"))
+d.append(mos("MOVL", N, "vl", "enb", "vss", "vss", "1u", "1u", "low clamps off"))
+d.append(mos("MOVH", P, "vh", "en", "vdd", "vdd", "1u", "1u", "high clamps off"))
 
 write(sys.argv[1], ports, d)
 

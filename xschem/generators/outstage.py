@@ -10,7 +10,8 @@ for arg in sys.argv[2:]:
     P[k] = v
 
 pins = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "gpp"), ("ipin", "gnp"), ("ipin", "gpn"), ("ipin", "gnn"),
-        ("opin", "outp"), ("opin", "outn"), ("ipin", "nbias"), ("ipin", "pbias")]
+        ("opin", "outp"), ("opin", "outn"), ("ipin", "nbias"), ("ipin", "pbias"),
+        ("ipin", "en"), ("ipin", "enb")]
 dev = []
 for side, gp, gn in (("P", "gpp", "gnp"), ("N", "gpn", "gnn")):
     out = "out" + side.lower()
@@ -35,8 +36,12 @@ dev.append(dict(name="MDP2", kind="p", d="vcp", g="vcp", s="dp", b="vdd", w="2u"
 n = int(P["pstack"])
 dev += stack("MBP", "n", "vcp", "vss", "nbias", "vss", n, "1u", "10u", note=f"{100 // n} nA")
 
-caps = [dict(name="C1", symbol="cap_cpara", plus="outp", minus="vss", value="10f", note="wire"),
-        dict(name="C2", symbol="cap_cpara", plus="outn", minus="vss", value="10f", note="wire")]
+# disabled state
+dev.append(dict(name="MOCN", kind="n", d="vcn", g="enb", s="vss", b="vss", w="1u", l="1u",
+                note="cascodes off with en low"))
+dev.append(dict(name="MOCP", kind="p", d="vcp", g="en", s="vdd", b="vdd", w="1u", l="1u"))
+
+caps = []
 s = Sheet()
 place(s, pins, dev, caps)
 open(sys.argv[1], "w").write(s.text())
