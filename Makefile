@@ -3,11 +3,13 @@ PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LEAVES := cenota_buffer cenota_array cenota_outstage cenota_cmfb cenota_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BLOCKS := buffer outstage array cmfb bias
 
-.PHONY: all netlists sweep blocks review unit signoff test clean
+.PHONY: all netlists layout extracted rules sweep blocks review unit signoff test clean
 
 all: netlists sweep
 
@@ -18,6 +20,26 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $<
 	@grep -q '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ || { echo "bad netlist $@"; rm -f $@; exit 1; }
+
+# drawn OTA, GDS only
+layout: build/layout/cenota_ota.gds
+
+build/layout/cenota_ota.gds: layout/cenota_ota.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/cenota_ota.tcl > magic.log 2>&1
+	@test -s $@ || { echo "no GDS from layout/cenota_ota.tcl, see build/layout/magic.log"; exit 1; }
+
+# the extracted OTA with the fingers of each device merged, for the ladder benches
+extracted: build/extracted/cenota_ota_merged.spice
+
+build/extracted/cenota_ota_merged.spice: build/layout/cenota_ota.gds $(NETLISTS)
+	signoff extract signoff/cenota_ota.toml cenota_ota
+	python3 layout/merge_fingers.py build/extracted/cenota_ota.spice $@
+
+# latch-up tie distance and wide-metal spacing on the OTA's GDS
+rules: build/layout/cenota_ota.gds
+	$(KLAYOUT_PYTHON) layout/rule_check.py build/layout/cenota_ota.gds cenota_ota
 
 # typical code sweep, eight cutoffs
 sweep: netlists
@@ -48,16 +70,19 @@ review: netlists
 unit:
 	python3 tests/run.py
 
-signoff: netlists
+signoff: netlists extracted
+	signoff run signoff/cenota_ota.toml
 	signoff run signoff/cenota.toml
 
 # the pending list and the test summary close the log whatever the verdict
-test: netlists
+test: netlists extracted
 	@python3 tests/run.py; tests=$$?; \
+	$(KLAYOUT_PYTHON) layout/rule_check.py build/layout/cenota_ota.gds cenota_ota; rules=$$?; \
+	signoff run signoff/cenota_ota.toml; ota=$$?; \
 	signoff run signoff/cenota.toml; verdict=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	cat build/tests.summary; \
-	test $$tests -eq 0 -a $$verdict -eq 0
+	test $$tests -eq 0 -a $$rules -eq 0 -a $$ota -eq 0 -a $$verdict -eq 0
 
 clean:
 	rm -rf build

@@ -5,8 +5,18 @@
 .control
 set num_threads=1
 
-* OPERATING POINT
-op
+* LOOP GAIN
+* the same source on both sides injects common mode only; T = -v(node)/v(sense)
+alter vinj1p acmag = 1
+alter vinj1n acmag = 1
+alter vinj5p acmag = 1
+alter vinj5n acmag = 1
+option keepopinfo
+ac dec 40 1 100meg
+
+* COMMON MODE
+* from the operating point that the AC analysis keeps
+setplot op1
 let vref = v(vcm)
 let cm1 = abs((v(v1p) + v(v1n))/2 - vref)
 let cm5 = abs((v(v5p) + v(v5n))/2 - vref)
@@ -16,13 +26,8 @@ if cm5 > cm1
 end
 echo "cm_err_mv = $&cmmv"
 
-* LOOP GAIN
-* the same source on both sides injects common mode only; T = -v(node)/v(sense)
-alter vinj1p acmag = 1
-alter vinj1n acmag = 1
-alter vinj5p acmag = 1
-alter vinj5n acmag = 1
-ac dec 40 1 100meg
+setplot ac1
+
 let t1 = -(v(v1p) + v(v1n))/(v(s1p) + v(s1n))
 let t5 = -(v(v5p) + v(v5n))/(v(s5p) + v(s5n))
 let t1db = db(t1)

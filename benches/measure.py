@@ -51,6 +51,36 @@ def pick_code(cutoffs, target):
     return min(range(8), key=lambda code: (costs[code], code))
 
 
+def bisect_code(cutoff, target, codes=8):
+    """Code nearest the target in log ratio, by bisection over a rising code table.
+
+    cutoff(code) gives one code's cutoff. Returns the code and the codes visited, in order.
+    The lower code wins a tie, as in pick_code.
+    """
+    low, high = -1, codes
+    visited = {}
+    while high - low > 1:
+        code = (low + high) // 2
+        visited[code] = cutoff(code)
+        if visited[code] < target:
+            low = code
+        else:
+            high = code
+
+    ordered = sorted(visited)
+    for lower, upper in zip(ordered, ordered[1:]):
+        if not visited[lower] < visited[upper]:
+            raise MeasureError(f"cutoff table is not monotonic: code {lower} gives "
+                               f"{visited[lower]:g} Hz and code {upper} gives {visited[upper]:g} Hz")
+    if low < 0:
+        return high, list(visited)
+    if high >= codes:
+        return low, list(visited)
+    if abs(math.log(visited[low] / target)) <= abs(math.log(visited[high] / target)):
+        return low, list(visited)
+    return high, list(visited)
+
+
 def read_wrdata(path):
     """Two columns (time, value) from ngspice wrdata."""
     times, values = [], []

@@ -1,4 +1,4 @@
-* CENOTA supply power at code 3, and supply current with en low
+* CENOTA supply power at code 3, then supply current with en low, from one transient
 
 .include fixture.spice
 vsup vsupply 0 dc {vdd} sin({vdd} 5m 100)
@@ -10,33 +10,46 @@ let bit = vsupply
 alter vcode0 dc = $&bit
 alter vcode1 dc = $&bit
 
-* ENABLED
-op
-let vref = v(vcm)
-let cmworst = abs((v(outp) + v(outn))/2 - vref)
-let cmnode = abs((v(xdut.v1p) + v(xdut.v1n))/2 - vref)
+* EN FALLS AT 12 MS
+let fall = vsupply
+alter @ven[pwl] = [ 0 $&fall 12m $&fall 12.01m 0 ]
+save vsupply vsup#branch vcm outp outn xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n xdut.v4p xdut.v4n
+tran 10u 24m
+
+* COMMON MODE AT THE OPERATING POINT
+* the first point of the transient is its operating point
+let vref = v(vcm)[0]
+let cmworst = abs((v(outp)[0] + v(outn)[0])/2 - vref)
+let cmnode = abs((v(xdut.v1p)[0] + v(xdut.v1n)[0])/2 - vref)
 if cmnode > cmworst
   let cmworst = cmnode
 end
-let cmnode = abs((v(xdut.v3p) + v(xdut.v3n))/2 - vref)
+let cmnode = abs((v(xdut.v2p)[0] + v(xdut.v2n)[0])/2 - vref)
+if cmnode > cmworst
+  let cmworst = cmnode
+end
+let cmnode = abs((v(xdut.v3p)[0] + v(xdut.v3n)[0])/2 - vref)
+if cmnode > cmworst
+  let cmworst = cmnode
+end
+let cmnode = abs((v(xdut.v4p)[0] + v(xdut.v4n)[0])/2 - vref)
 if cmnode > cmworst
   let cmworst = cmnode
 end
 let cmmv = 1000*cmworst
 echo "cm_err_mv = $&cmmv"
 
-* one ripple period after the operating point, averaged; idle current from a transient, not the op
-tran 10u 12m 2m
+* ENABLED
+* one ripple period, 2 ms after the operating point
 let pdd = -v(vsupply)*i(vsup)
 meas tran pavg avg pdd from=2m to=12m
 let power = 1e6*pavg
 echo "power_uw = $&power"
 
 * DISABLED
-alter ven dc = 0
-tran 10u 3m 1m
+* one ripple period, starting 2 ms after en falls
 let ioff = -i(vsup)
-meas tran iavg avg ioff from=1m to=3m
+meas tran iavg avg ioff from=14m to=24m
 let offna = 1e9*iavg
 echo "idd_off_na = $&offna"
 .endc

@@ -5,6 +5,7 @@ vsup vsupply 0 dc {vdd}
 
 .control
 set num_threads=1
+option keepopinfo
 let vsupply = @vsup[dc]
 let fc = vector(8)
 let cmworst = 0
@@ -20,7 +21,9 @@ while code < 8
   alter vcode2 dc = $&bit2
 
   * COMMON MODE OF EVERY NODE
-  op
+  * from the operating point that the AC analysis keeps, so no separate op is run
+  ac dec 50 1 10k
+  setplot op1
   let vref = v(vcm)
   let cm1 = abs((v(xdut.v1p) + v(xdut.v1n))/2 - vref)
   let cm2 = abs((v(xdut.v2p) + v(xdut.v2n))/2 - vref)
@@ -44,8 +47,9 @@ while code < 8
     let cmworst = cmnow
   end
 
+  setplot ac1
+
   * CUTOFF
-  ac dec 50 1 10k
   let gain = vdb(outd)
   meas ac g10 find gain at=10
   let g3 = g10 - 3
@@ -58,7 +62,7 @@ while code < 8
   let fc[code] = fcut
   set codename = "$&code"
   echo "fc{$codename}_hz = $&fcut"
-  destroy
+  destroy all
   let code = code + 1
 end
 

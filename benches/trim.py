@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Trim search and one measurement on the whole CENOTA ladder, in one ngspice run.
 
-The run tries the eight codes at 27 C and 3.3 V, keeps the code nearest 249 Hz in log ratio,
+The run bisects the code table at 27 C and 3.3 V for the code nearest 249 Hz in log ratio,
 then measures at the supply and temperature that signoff gives. One run keeps one mismatch draw.
 """
 
@@ -19,16 +19,19 @@ TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
 
 # SEARCH
+# The code table rises with the code, so a bisection over it needs three or four AC analyses.
+# Each analysis computes its own operating point; no separate op is run.
 SEARCH = """
 set num_threads=1
 set supply = {trim_vdd}
 {conditions}
 option temp={trim_temp}
+let low = -1
+let high = 8
 let cutoff = vector(8)
-let code = 0
-while code < 8
+while high - low > 1
+  let code = floor((low + high)/2)
 {code_bits}
-  op
   ac dec 50 1 10k
   let gain = vdb(outd)
   meas ac g10 find gain at=10
@@ -42,20 +45,23 @@ while code < 8
   let cutoff[code] = fcut
   set codename = "$&code"
   echo "@@ search_fc{{$codename}}_hz = $&fcut"
-  destroy
-  let code = code + 1
+  destroy all
+  if cutoff[code] < {target}
+    let low = code
+  else
+    let high = code
+  end
 end
 
-let best = 0
-let bestcost = 1e9
-let code = 0
-while code < 8
-  let cost = abs(ln(cutoff[code]/{target}))
-  if cost < bestcost
-    let bestcost = cost
-    let best = code
+* nearest of the two codes that bracket the target, in log ratio; the lower wins a tie
+let best = high
+if high > 7
+  let best = low
+end
+if low >= 0 and high <= 7
+  if abs(ln(cutoff[low]/{target})) <= abs(ln(cutoff[high]/{target}))
+    let best = low
   end
-  let code = code + 1
 end
 echo "@@ code = $&best"
 let code = best
@@ -64,6 +70,7 @@ set supply = {vdd}
 {conditions}
 option temp={temp}
 {code_bits}
+option keepopinfo
 """
 
 # every source that follows the supply
@@ -86,35 +93,40 @@ alter vcode1 dc = $&bit1
 alter vcode2 dc = $&bit2
 """
 
+# COMMON MODE
+# read from the operating point of the measurement's own analysis (keepopinfo), or from the
+# first point of a transient, which is its operating point
 COMMON_MODE = """
-op
-let vref = v(vcm)
-let cmworst = abs((v(outp) + v(outn))/2 - vref)
-let cmnode = abs((v(xdut.v1p) + v(xdut.v1n))/2 - vref)
+let vref = {at}v(vcm){index}
+let cmworst = abs(({at}v(outp){index} + {at}v(outn){index})/2 - vref)
+let cmnode = abs(({at}v(xdut.v1p){index} + {at}v(xdut.v1n){index})/2 - vref)
 if cmnode > cmworst
   let cmworst = cmnode
 end
-let cmnode = abs((v(xdut.v2p) + v(xdut.v2n))/2 - vref)
+let cmnode = abs(({at}v(xdut.v2p){index} + {at}v(xdut.v2n){index})/2 - vref)
 if cmnode > cmworst
   let cmworst = cmnode
 end
-let cmnode = abs((v(xdut.v3p) + v(xdut.v3n))/2 - vref)
+let cmnode = abs(({at}v(xdut.v3p){index} + {at}v(xdut.v3n){index})/2 - vref)
 if cmnode > cmworst
   let cmworst = cmnode
 end
-let cmnode = abs((v(xdut.v4p) + v(xdut.v4n))/2 - vref)
+let cmnode = abs(({at}v(xdut.v4p){index} + {at}v(xdut.v4n){index})/2 - vref)
 if cmnode > cmworst
   let cmworst = cmnode
 end
 let cmmv = 1000*cmworst
 echo "@@ cm_err_mv = $&cmmv"
-let offset = 1000*abs(v(outp) - v(outn))
+let offset = 1000*abs({at}v(outp){index} - {at}v(outn){index})
 echo "@@ offset_mv = $&offset"
 """
 
 MEASURE = {
     "trim": """
 ac dec 50 1 10k
+setplot op1
+{common_mode}
+setplot ac1
 let gain = vdb(outd)
 meas ac g10 find gain at=10
 meas ac g1k find gain at=1000
@@ -134,9 +146,14 @@ echo "@@ atten_db = $&atten"
 noise v(outd) vdrive dec 20 0.5 250
 let total = 1e6*inoise_total
 echo "@@ inoise_uvrms = $&total"
+setplot op1
+{common_mode}
 """,
     "psrr": """
 ac lin 1 100 100
+setplot op1
+{common_mode}
+setplot ac1
 let fromsignal = mag(v(outd))
 set signal = "$&fromsignal"
 alter vdrive acmag = 0
@@ -146,10 +163,13 @@ let fromsupply = mag(v(outd))
 let rejection = db($signal/fromsupply)
 echo "@@ psrr_db = $&rejection"
 """,
+    # the record starts at 0 so that its first point, the operating point, gives the common mode
     "distortion": """
 alter @vdrive[sin] = [ 0 50m 50 ]
 alter @vsup[sin] = [ $&supplyvalue 5m 100 ]
-tran 20u 90m 25m
+save outd vcm outp outn xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n xdut.v4p xdut.v4n
+tran 20u 90m
+{common_mode}
 wrdata {dir}/distortion.dat v(outd)
 echo "@@ record = 1"
 """,
@@ -176,6 +196,8 @@ def compose(kind, environment, folder):
     temp = float(environment["SIGNOFF_TEMP"])
     values = dict(dir=folder, trim_vdd=TRIM_VDD, trim_temp=TRIM_TEMP, vdd=vdd, temp=temp,
                   target=TARGET_HZ, conditions=CONDITIONS.strip(), code_bits=CODE.strip())
+    index = "[0]" if kind == "distortion" else ""
+    common_mode = COMMON_MODE.format(at="", index=index).strip()
     parts = [
         f"* CENOTA {kind} after trim",
         f".include {header}",
@@ -187,8 +209,7 @@ def compose(kind, environment, folder):
         f"vsup vsupply 0 dc {vdd} ac 0 sin({vdd} 5m 100)",
         ".control",
         SEARCH.format(**values),
-        COMMON_MODE,
-        MEASURE[kind].format(**values),
+        MEASURE[kind].format(common_mode=common_mode, **values),
         ".endc",
         ".end",
     ]
@@ -218,10 +239,19 @@ def main(argv):
         return 1
 
     try:
-        search = [f"search_fc{code}_hz" for code in range(8)]
-        figures = measure.parse_figures(log, search + ["code", "cm_err_mv", "offset_mv"]
-                                        + REQUIRED[kind])
-        chosen = measure.pick_code([figures[name] for name in search], TARGET_HZ)
+        figures = measure.parse_figures(log, ["code", "cm_err_mv", "offset_mv"] + REQUIRED[kind])
+        searched = {int(name[len("search_fc"):-len("_hz")]): figures.pop(name)
+                    for name in list(figures) if name.startswith("search_fc")}
+
+        def cutoff(code):
+            if code not in searched:
+                raise measure.MeasureError(f"the search in ngspice did not try code {code}")
+            return searched[code]
+
+        chosen, visited = measure.bisect_code(cutoff, TARGET_HZ)
+        if sorted(visited) != sorted(searched):
+            raise measure.MeasureError(f"ngspice tried codes {sorted(searched)}, "
+                                       f"the bisection visits {sorted(visited)}")
         if chosen != int(figures["code"]):
             raise measure.MeasureError(f"ngspice chose code {figures['code']:g}, "
                                        f"the cutoffs give {chosen}")
@@ -233,8 +263,6 @@ def main(argv):
         print(f"trim.py: {error}", file=sys.stderr)
         return 1
 
-    for name in search:
-        del figures[name]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

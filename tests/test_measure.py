@@ -67,6 +67,62 @@ class PickCode(unittest.TestCase):
             measure.pick_code([200, 250, -1, 300, 310, 320, 330, 340], 249)
 
 
+class BisectCode(unittest.TestCase):
+    TABLE = [167.7, 190.3, 212.6, 235.1, 264.3, 300.0, 335.6, 371.6]
+
+    def bisect(self, table, target):
+        return measure.bisect_code(lambda code: table[code], target)
+
+    def test_agrees_with_exhaustive_pick(self):
+        # targets nearer the lower and the upper code of every step, below code 0 and above code 7
+        targets = [100, 167.7, 371.6, 500]
+        for lower, upper in zip(self.TABLE, self.TABLE[1:]):
+            middle = math.sqrt(lower * upper)
+            targets += [lower * 1.01, middle * 0.999, middle * 1.001, upper * 0.99]
+        for target in targets:
+            with self.subTest(target=target):
+                self.assertEqual(self.bisect(self.TABLE, target)[0],
+                                 measure.pick_code(self.TABLE, target))
+
+    def test_known_codes(self):
+        self.assertEqual(self.bisect(self.TABLE, 249)[0], 3)
+        self.assertEqual(self.bisect(self.TABLE, 251)[0], 4)
+        self.assertEqual(self.bisect(self.TABLE, 50)[0], 0)
+        self.assertEqual(self.bisect(self.TABLE, 900)[0], 7)
+
+    def test_at_most_four_analyses(self):
+        for target in [100, 180, 200, 249, 280, 320, 350, 900]:
+            code, visited = self.bisect(self.TABLE, target)
+            self.assertLessEqual(len(visited), 4)
+            self.assertIn(code, visited)
+        self.assertEqual(self.bisect(self.TABLE, 249)[1], [3, 5, 4])
+        self.assertEqual(self.bisect(self.TABLE, 900)[1], [3, 5, 6, 7])
+
+    def test_tie_goes_to_lower_code(self):
+        table = [100, 200, 300, 400, 500, 600, 700, 800]
+        self.assertEqual(self.bisect(table, math.sqrt(400 * 500))[0], 3)
+        self.assertEqual(measure.pick_code(table, math.sqrt(400 * 500)), 3)
+
+    def test_falling_table_fails(self):
+        # bisection visits 3 then 5, where the table turns down
+        table = [167.7, 190.3, 212.6, 235.1, 264.3, 230.0, 335.6, 371.6]
+        with self.assertRaisesRegex(measure.MeasureError, "not monotonic: code 3 gives 235.1 Hz "
+                                    "and code 5 gives 230 Hz"):
+            self.bisect(table, 249)
+
+    def test_reversed_table_fails(self):
+        with self.assertRaisesRegex(measure.MeasureError, "not monotonic"):
+            self.bisect(list(reversed(self.TABLE)), 249)
+
+    def test_missing_code_fails(self):
+        def partial(code):
+            if code == 4:
+                raise measure.MeasureError("no figure for code 4")
+            return self.TABLE[code]
+        with self.assertRaisesRegex(measure.MeasureError, "code 4"):
+            measure.bisect_code(partial, 249)
+
+
 def record(amplitude3, phase3=0.0, start=0.04, stop=0.15, step=20e-6):
     times, values = [], []
     for k in range(int(round((stop - start) / step)) + 1):

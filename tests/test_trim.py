@@ -30,6 +30,12 @@ def run_trim(kind, gnom, vdd="3.3", temp="27", netlist=None, cells="standin_cell
     return result, figures
 
 
+def analyses(kind):
+    """Analyses in the newest run's log; each computes one ladder operating point."""
+    folder = max(pathlib.Path(tempfile.gettempdir()).glob("trimtest*"), key=lambda p: p.stat().st_mtime)
+    return (folder / f"{kind}.log").read_text().count("Doing analysis at TEMP")
+
+
 class TrimSearch(unittest.TestCase):
     def test_picks_code_above_target(self):
         # the ladder's capacitors are sized for 16.68 nS at 1.0 times nominal and 250 Hz:
@@ -63,6 +69,27 @@ class TrimSearch(unittest.TestCase):
             result, figures = run_trim("trim", "16.68n", vdd=vdd, cells="standin_cm_cells.spice.in")
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertEqual(figures["code"], 4, f"search at {vdd} V measured supply")
+
+    def test_target_below_code_0(self):
+        # 40 nS puts code 0 at about 400 Hz
+        result, figures = run_trim("trim", "40n")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures["code"], 0)
+
+    def test_target_above_code_7(self):
+        # 8 nS puts code 7 at about 177 Hz, the longest search
+        result, figures = run_trim("trim", "8n")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures["code"], 7)
+        self.assertEqual(analyses("trim"), 5)
+
+    def test_operating_points_per_run(self):
+        for kind, most in (("trim", 5), ("noise", 5), ("psrr", 6), ("distortion", 5)):
+            with self.subTest(kind=kind):
+                result, figures = run_trim(kind, "8n")
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertLessEqual(analyses(kind), most)
+                self.assertLess(figures["cm_err_mv"], 20)
 
     def test_missing_environment_fails(self):
         environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}

@@ -1,0 +1,76 @@
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run_enable(lines=None, source=None):
+    folder = pathlib.Path(tempfile.mkdtemp(prefix="enabletest"))
+    if source is not None:
+        (folder / "enable.dat").write_text(source.read_text())
+    elif lines is not None:
+        (folder / "enable.dat").write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "enable.py")],
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+def tone_record(before, after, ripple=0.0):
+    """50 Hz with one amplitude up to 40 ms and another from 42 ms, 100 Hz ripple on top."""
+    lines = []
+    for k in range(4101):
+        t = k * 20e-6
+        amplitude = before if t < 40e-3 else after
+        value = amplitude * math.sin(2 * math.pi * 50 * t) + ripple * math.sin(2 * math.pi * 100 * t)
+        lines.append(f" {t:.9e}  {value:.9e}")
+    return lines
+
+
+class EnableAmplitude(unittest.TestCase):
+    def test_one_percent_up(self):
+        result, figures = run_enable(tone_record(0.05, 0.0505))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figures["amplitude_change_pct"], 1.0, delta=0.02)
+        self.assertAlmostEqual(figures["tone_before_mv"], 50.0, delta=0.1)
+
+    def test_ten_percent_down(self):
+        result, figures = run_enable(tone_record(0.05, 0.045))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figures["amplitude_change_pct"], 10.0, delta=0.05)
+        self.assertAlmostEqual(figures["tone_after_mv"], 45.0, delta=0.1)
+
+    def test_ripple_is_not_the_tone(self):
+        result, figures = run_enable(tone_record(0.05, 0.05, ripple=0.01))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertLess(figures["amplitude_change_pct"], 0.05)
+
+    def test_missing_record_fails(self):
+        result, figures = run_enable()
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(figures, {})
+
+    def test_garbled_record_fails(self):
+        result, figures = run_enable(source=CASES / "wrdata_text.dat")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("not a number", result.stderr)
+
+    def test_short_record_fails(self):
+        # ends at 60 ms, before the period that is judged
+        result, figures = run_enable(tone_record(0.05, 0.05)[:3001])
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("does not cover", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
