@@ -55,17 +55,18 @@ blocks: netlists
 	  echo "== $$block"; grep -E '^[a-z][a-z0-9_]* = ' build/blocks/$$block.log; \
 	done
 
-# design review runs at tt, outside CI
-REVIEW := dr2_states dr2_from_vdd dr4_temperature dr6_ota_noise dr7_branches
-review: netlists
+# design review runs, outside CI: the decks at tt with plain ngspice, then the release from vdd
+# on the sign-off netlists at tt, ss and ff
+REVIEW := dr2_states dr4_temperature dr6_ota_noise dr7_branches
+review: netlists extracted
 	@mkdir -p build/review
 	@cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/review/
-	@python3 benches/review/expose_nodes.py build/review/cenota_exposed.spice
 	@for deck in $(REVIEW); do \
 	  ( cd build/review && ngspice -b $(CURDIR)/benches/review/$$deck.sp > $$deck.log 2>&1 ) \
 	    || { echo "review run $$deck failed, see build/review/$$deck.log"; exit 1; }; \
 	  echo "== $$deck"; grep -E '^[a-z][a-z0-9_]* = |^  |^state' build/review/$$deck.log; \
 	done
+	signoff sim benches/review/review.toml dr2_from_vdd
 
 unit:
 	python3 tests/run.py
