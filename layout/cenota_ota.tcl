@@ -1266,6 +1266,16 @@ proc draw_cmfb {x0 y0} {
     }
 
     # TRACKS
+    # cp and cn run over the same span in every band, so that bufp and bufn carry equal wiring
+    foreach key [array names cmfb_span *,cp] {
+        set band [lindex [split $key ,] 0]
+        if {[info exists cmfb_span($band,cn)]} {
+            lassign $cmfb_span($key) low high
+            lassign $cmfb_span($band,cn) other_low other_high
+            set cmfb_span($key) [list [expr {min($low, $other_low)}] [expr {max($high, $other_high)}]]
+            set cmfb_span($band,cn) $cmfb_span($key)
+        }
+    }
     foreach key [array names cmfb_span] {
         lassign [split $key ,] band net
         lassign $cmfb_span($key) low high
