@@ -9,7 +9,7 @@ LEAVES := cenota_buffer cenota_array cenota_outstage cenota_cmfb cenota_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BLOCKS := buffer outstage array cmfb bias
 
-.PHONY: all netlists layout extracted rules sweep blocks review unit signoff test clean
+.PHONY: all netlists layout extracted rules figures sweep blocks crossings review unit signoff test clean
 
 all: netlists sweep
 
@@ -40,6 +40,10 @@ build/extracted/cenota_ota_merged.spice: build/layout/cenota_ota.gds $(NETLISTS)
 # latch-up tie distance and wide-metal spacing on the OTA's GDS
 rules: build/layout/cenota_ota.gds
 	$(KLAYOUT_PYTHON) layout/rule_check.py build/layout/cenota_ota.gds cenota_ota
+
+# the committed layout figure
+figures: build/layout/cenota_ota.gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/cenota_ota.gds doc/figures/cenota_ota_layout.png
 
 # typical code sweep, eight cutoffs
 sweep: netlists

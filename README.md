@@ -90,13 +90,38 @@ stepping, which is why the CI run is more than twice its 30-minute aim.
 | outp, outn | output | vcm | integrator node 5, gate loads only, 0.5 pF per side included in C5 |
 | vcm | input | vdd/2 | common-mode reference, gates only |
 | iref | input | 1 uA into the pin | reference current, constant over temperature |
-| en | input | vdd logic | high enables, low cuts the reference and every bias current |
+| en | input | vdd logic | high enables; low cuts the reference and holds every bias node at its off rail |
 | code0, code1, code2 | input | vdd logic | static cutoff code |
 
 The OTA (cenota_ota) has the ports vdd, vss, inp, inn, outp, outn, senp, senn, vcm, ibias, b0,
-b1 and b2. senp and senn are the CMFB sense inputs, tied to the node the OTA drives, so that a
-bench can open the common-mode loop. The OTA has no enable of its own: with en low the bias block
-delivers no ibias, and every current of the OTA falls to leakage.
+b1, b2, en and enb. senp and senn are the CMFB sense inputs, tied to the node the OTA drives, so
+that a bench can open the common-mode loop. en and its complement enb come from the bias block.
+
+## Disabled state
+
+With en low the bias block cuts iref and its output mirrors, and every OTA holds each of its bias
+nodes at the rail that turns its devices off: the gates of M5 and its copies at vdd, of M6 and its
+copies at vss, pbias and the class-AB bias node vbp at vdd, ibias, vbn and the array gate at vss,
+and the diode-held gates of the b2 mirror, the CMFB mirrors and clamps and the output cascodes
+likewise. No node is left to leakage, so the disabled filter draws only off-state leakage and
+enabling it again is the power-up case.
+
+## The drawn OTA
+
+cenota_ota is drawn by one Magic Tcl script, layout/cenota_ota.tcl, from the kit's own sg13_hv
+device generators, and `make layout` writes build/layout/cenota_ota.gds. The buffers and the
+output stage sit above a channel of Metal3 tracks, with the CMFB and local bias on the left and the
+triode array on the right below it. The figure is made by layout/plot_layout.py.
+
+![cenota_ota layout](doc/figures/cenota_ota_layout.png)
+
+| Ratio or pair | How the layout sets it |
+|---|---|
+| output copy to M5 and M6 (1/100) | the copy is one 4/10 um finger inside the 100-finger array of its buffer, next to the centre row, with a dummy at each row end |
+| Isb to ibias | the class-AB diodes MD5 and MD6 are four fingers of the same arrays, beside the copy |
+| array halves, b0 and b1 branches | every unit is one 0.3/84 um finger in one column; the replica's three units sit at the centre and the halves A and B alternate outwards with b0 and b1 on common centroids |
+| CMFB pairs | MA1, MA2, MB1 and MB2 form a common-centroid quad, with their mirrors finger by finger beside them |
+| bufp and bufn, outp and outn | mirror images in the buffer region and equal spans in the channel and the CMFB |
 
 ## Files
 
@@ -106,12 +131,16 @@ delivers no ibias, and every current of the OTA falls to leakage.
 | xschem/generators/ | the scripts that type out the leaf schematics; edit a script and run it again |
 | spice/cenota_ota.spice | the OTA over the netlisted leaves, with its local bias mirrors |
 | spice/cenota.spice | the ladder: twelve OTAs, capacitor banks, bias block |
-| benches/ | signoff benches (plain ngspice decks) and the trim-search command bench |
+| layout/cenota_ota.tcl | the drawn OTA, one Magic script |
+| layout/merge_fingers.py | merges the parallel fingers of the extracted OTA into devices with ng |
+| layout/rule_check.py | the project's own check of LU.b and the wide-metal spacing rules |
+| layout/plot_layout.py | the layout figure |
+| benches/ | signoff benches (plain ngspice decks), the trim-search command bench and the enable tone measurement |
 | benches/blocks/ | one short testbench per leaf |
-| benches/review/ | the runs that close the design review findings |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | the project's own tests of its measurement code and schematics |
-| doc/ | the design review table and the notes on design failures |
+| benches/review/ | the runs that close the design review findings, with their configuration |
+| signoff/ | the sign-off configurations (the ladder, and the drawn OTA alone), the locked limits and the pending list |
+| tests/ | the project's own tests of its measurement code, schematics, extraction merge and rule check; tests/faults/ holds the planted faults |
+| doc/ | the design review table, the crossing runs and the notes on design failures |
 
 ## Running
 
@@ -123,9 +152,14 @@ means signed off; `SIGNOFF OPEN` means that every failing item is on the pending
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaves and runs the typical code sweep, printing the eight cutoffs |
+| `make layout` | draws the OTA into build/layout/cenota_ota.gds |
+| `make extracted` | extracts the drawn OTA and merges its fingers, the netlist every ladder bench simulates |
+| `make rules` | checks LU.b and the wide-metal spacing on the OTA's GDS |
+| `make figures` | renders the OTA layout figure into doc/figures/ |
 | `make blocks` | runs the block testbenches at tt and prints their figures |
-| `make review` | runs the design review decks at tt (outside CI) |
-| `make test` | the CI run: the project's tests, then `signoff run signoff/cenota.toml`, then the pending list |
+| `make crossings` | runs the block testbenches and the start-up, enable and common-mode loop benches at the crossings of the supply and temperature ranges (outside CI) |
+| `make review` | runs the design review decks (outside CI) |
+| `make test` | the CI run: the project's tests, the rule check, `signoff run` on signoff/cenota_ota.toml and signoff/cenota.toml, then the pending list |
 
 `.ci/run` calls `make test` on a clean clone.
 
