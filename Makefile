@@ -49,15 +49,25 @@ figures: build/layout/cenota_ota.gds
 sweep: netlists
 	signoff sim signoff/cenota.toml sweep --corner tt
 
-# block benches at tt
+# block testbenches at tt
 blocks: netlists
-	@mkdir -p build/blocks
 	@for block in $(BLOCKS); do \
-	  mkdir -p build/blocks/$$block; cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit build/blocks/$$block/; \
-	  ( cd build/blocks/$$block && ngspice -b $(CURDIR)/benches/blocks/$${block}_tb.sp > ../$$block.log 2>&1 ) \
-	    || { echo "block bench $$block failed, see build/blocks/$$block.log"; exit 1; }; \
-	  echo "== $$block"; grep -E '^[a-z][a-z0-9_]* = ' build/blocks/$$block.log; \
+	  signoff sim benches/crossings.toml $${block}_tb --corner tt || exit 1; \
 	done
+
+# block testbenches at tt and the crossings, ladder benches at the crossings, the 1 ms start-up at
+# ss and ff; outside CI, and a miss does not stop the other runs
+CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
+crossings: netlists extracted
+	@failed=0; \
+	for corner in tt $(CROSSINGS); do \
+	  for block in $(BLOCKS); do signoff sim benches/crossings.toml $${block}_tb --corner $$corner || failed=1; done; \
+	done; \
+	for corner in $(CROSSINGS); do \
+	  for bench in cmloop startup enable; do signoff sim benches/crossings.toml $$bench --corner $$corner || failed=1; done; \
+	done; \
+	for corner in ss ff; do signoff sim benches/crossings.toml startup_slow --corner $$corner || failed=1; done; \
+	exit $$failed
 
 # design review runs, outside CI: the decks at tt with plain ngspice, then the release from vdd
 # on the sign-off netlists at tt, ss and ff

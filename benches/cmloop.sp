@@ -1,17 +1,17 @@
-* CENOTA common-mode loop gain of nodes 1 and 5, opened at the sense inputs by voltage injection
+* CENOTA common-mode loop gain of nodes 1 and 5, opened at the sense inputs
 
 .include node_fixture.spice
 
 .control
 set num_threads=1
+option keepopinfo
 
-* LOOP GAIN
-* the same source on both sides injects common mode only; T = -v(node)/v(sense)
+* VOLTAGE INJECTION
+* the same source on both sides injects common mode only; Tv = -v(node)/v(sense)
 alter vinj1p acmag = 1
 alter vinj1n acmag = 1
 alter vinj5p acmag = 1
 alter vinj5n acmag = 1
-option keepopinfo
 ac dec 40 1 100meg
 
 * COMMON MODE
@@ -26,10 +26,29 @@ if cm5 > cm1
 end
 echo "cm_err_mv = $&cmmv"
 
-setplot ac1
+* CURRENT INJECTION
+* 1 A into each sense side; Ti = i(node side)/i(sense side)
+alter vinj1p acmag = 0
+alter vinj1n acmag = 0
+alter vinj5p acmag = 0
+alter vinj5n acmag = 0
+alter iinj1p acmag = 1
+alter iinj1n acmag = 1
+alter iinj5p acmag = 1
+alter iinj5n acmag = 1
+ac dec 40 1 100meg
 
-let t1 = -(v(v1p) + v(v1n))/(v(s1p) + v(s1n))
-let t5 = -(v(v5p) + v(v5n))/(v(s5p) + v(s5n))
+* LOOP GAIN
+* The sense inputs load the node about as much as the node's own capacitors, so neither
+* injection alone is accurate; T = (Tv Ti - 1)/(Tv + Ti + 2) combines the two.
+let tv1 = -(ac1.v(v1p) + ac1.v(v1n))/(ac1.v(s1p) + ac1.v(s1n))
+let tv5 = -(ac1.v(v5p) + ac1.v(v5n))/(ac1.v(s5p) + ac1.v(s5n))
+let in1 = i(vinj1p) + i(vinj1n)
+let in5 = i(vinj5p) + i(vinj5n)
+let ti1 = in1/(2 - in1)
+let ti5 = in5/(2 - in5)
+let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
+let t5 = (tv5*ti5 - 1)/(tv5 + ti5 + 2)
 let t1db = db(t1)
 let t5db = db(t5)
 let t1ph = 180*cph(t1)/pi

@@ -41,13 +41,15 @@ csn inn vss 10p
 
 * NODE 1
 * Gin twice, Gs and G21; node 2 is held at vcm
-* vinj1p and vinj1n sit between the node and every sense input
+* vinj1p and vinj1n sit between the node and every sense input; iinj1p and iinj1n feed the sense side
 xgin1 vdd vss inp inn v1p v1n s1p s1n vcm ib1 b0 b1 b2 en enb cenota_ota
 xgin2 vdd vss inp inn v1p v1n s1p s1n vcm ib2 b0 b1 b2 en enb cenota_ota
 xgs   vdd vss v1n v1p v1p v1n s1p s1n vcm ib3 b0 b1 b2 en enb cenota_ota
 xg21  vdd vss vcm vcm v1p v1n s1p s1n vcm ib4 b0 b1 b2 en enb cenota_ota
 vinj1p s1p v1p dc 0 ac 0
 vinj1n s1n v1n dc 0 ac 0
+iinj1p 0 s1p dc 0 ac 0
+iinj1n 0 s1n dc 0 ac 0
 xc1a v1p v1n cap_cmim w=44.90u l=44.90u m=1
 xc1b v1n v1p cap_cmim w=44.90u l=44.90u m=1
 xm1p v1p vss cap_cmim w=25.77u l=25.77u m=1
@@ -61,6 +63,8 @@ xg45  vdd vss vcm vcm v5p v5n s5p s5n vcm ib5 b0 b1 b2 en enb cenota_ota
 xgl   vdd vss v5n v5p v5p v5n s5p s5n vcm ib6 b0 b1 b2 en enb cenota_ota
 vinj5p s5p v5p dc 0 ac 0
 vinj5n s5n v5n dc 0 ac 0
+iinj5p 0 s5p dc 0 ac 0
+iinj5n 0 s5n dc 0 ac 0
 xc5a v5p v5n cap_cmim w=43.96u l=43.96u m=1
 xc5b v5n v5p cap_cmim w=43.96u l=43.96u m=1
 xm5p v5p vss cap_cmim w=25.77u l=25.77u m=1

@@ -1,7 +1,8 @@
-* CENOTA start-up: supply, enable, vcm and iref ramped in 10 us with every node at vss
+* CENOTA start-up: supply, enable, vcm and iref ramped over ramp (10 us by default) with every node at vss
 
 .include fixture.spice
-vsup vsupply 0 dc {vdd} pwl(0 0 10u {vdd})
+.param ramp=10u
+vsup vsupply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 .control
 set num_threads=1
@@ -10,10 +11,12 @@ set num_threads=1
 * en, vcm, the preamplifier common mode and iref rise with the supply
 let vs = @vsup[dc]
 let vh = vs/2
-alter @ven[pwl] = [ 0 0 10u $&vs ]
-alter @vvcm[pwl] = [ 0 0 10u $&vh ]
-alter @vincm[pwl] = [ 0 0 10u $&vh ]
-alter @iiref[pwl] = [ 0 0 10u 1u ]
+let supplyramp = @vsup[pwl]
+let rise = supplyramp[2]
+alter @ven[pwl] = [ 0 0 $&rise $&vs ]
+alter @vvcm[pwl] = [ 0 0 $&rise $&vh ]
+alter @vincm[pwl] = [ 0 0 $&rise $&vh ]
+alter @iiref[pwl] = [ 0 0 $&rise 1u ]
 
 tran 2u 6m uic
 let vref = v(vcm)

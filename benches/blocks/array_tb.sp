@@ -1,12 +1,13 @@
 CENOTA triode array, code sweep, supply, linearity, temperature and noise
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
 .include ../../build/xschem/cenota_array.spice
-.options reltol=1e-5 abstol=1e-14 vntol=1e-8 gminsteps=100
+* The header brings the ladder's 1 Tohm node shunts and KLU. KLU gives way to the sparse solver,
+* because KLU breaks .noise. The shunts stay, because without them some operating points at ss
+* fall back to a transient start.
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8 gminsteps=100 sparse
 
 * SUPPLY AND LOCAL BIAS
-Vdd vdd 0 3.3
+Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd nbias 100n
 XMNB nbias nbias vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
@@ -41,7 +42,9 @@ let vsd = vector(8)
 let rtemp = vector(3)
 let rcm = vector(2)
 let rsup = vector(2)
-let vdd_now = 3.3
+let supply = @Vdd[dc]
+let vdd_now = supply
+let corner_temp = $temp
 let vcm = 0.9
 let vd = 0.01
 let bad = 0
@@ -61,7 +64,7 @@ let tsweep[0] = 0
 let tsweep[1] = 27
 let tsweep[2] = 70
 
-* CODE SWEEP AT 3.3 V
+* CODE SWEEP AT THE CORNER SUPPLY
 let k = 0
 while k < 8
   let bit0 = (k - 2*floor(k/2))*vdd_now
@@ -144,11 +147,11 @@ while s < 2
   let s = s + 1
 end
 
-* CODE 3 AT 3.3 V
-let vdd_now = 3.3
-alter Vdd dc = 3.3
-alter Vb0 dc = 3.3
-alter Vb1 dc = 3.3
+* CODE 3 AT THE CORNER SUPPLY
+let vdd_now = supply
+alter Vdd dc = $&supply
+alter Vb0 dc = $&supply
+alter Vb1 dc = $&supply
 alter Vb2 dc = 0
 
 * ARRAY COMMON MODE 0.7 AND 1.2 V
@@ -178,7 +181,7 @@ while s < 3
   let rtemp[s] = vd/(0.5*(i(Vrb) - i(Vra)))
   let s = s + 1
 end
-option temp = 27
+option temp = $&corner_temp
 
 * NOISE AT ZERO DIFFERENTIAL VOLTAGE
 * The sweep has 10 points a decade from 1 Hz, so index 10 is 10 Hz and index 30 is 1 kHz.
@@ -189,7 +192,7 @@ noise v(isense) Vra dec 10 1 100k
 setplot noise1
 let in_10hz = onoise_spectrum[10]
 let in_1khz = onoise_spectrum[30]
-let thermal = 4*1.380649e-23*300.15/r[3]
+let thermal = 4*1.380649e-23*(corner_temp + 273.15)/r[3]
 let noise_ratio = in_1khz^2/thermal
 
 * FIGURES

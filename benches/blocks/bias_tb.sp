@@ -1,15 +1,14 @@
 CENOTA bias distribution testbench
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
 .include ../../build/xschem/cenota_bias.spice
 
-.param supply=3.3
-.options reltol=1e-4 method=gear
+* The header brings the ladder's 1 Tohm node shunts and KLU. A shunt of 1e30 ohm turns the
+* shunts off, because they would swamp the current with en low.
+.options reltol=1e-4 method=gear sparse rshunt=1e30
 
 * SUPPLY AND ENABLE
-vdd vdd 0 dc {supply} pwl(0 0 10u {supply})
-ven en 0 dc {supply} pwl(0 0 10u {supply})
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+ven en 0 dc {vdd} pwl(0 0 10u {vdd})
 vss vss 0 0
 
 * REFERENCE CURRENT
@@ -40,8 +39,9 @@ XL11 o11 otaload
 
 .control
 set num_threads=1
+let supply = @vdd[dc]
 
-* OUTPUTS AT 3.3 V
+* OUTPUTS AT THE CORNER SUPPLY
 op
 let iout = vector(12)
 let iout[0] = i(v.xl0.vm)
@@ -76,7 +76,7 @@ alter ven dc=3.6
 op
 let ibias_3v6_na = i(v.xl0.vm)*1e9
 set r_ibias_3v6_na = "$&ibias_3v6_na"
-alter vdd dc=3.3
+alter vdd dc = $&supply
 
 * DISABLED
 alter ven dc=0
@@ -85,7 +85,7 @@ let idd_off_na = -i(vdd)*1e9
 let ibias_off_na = i(v.xl0.vm)*1e9
 set r_idd_off_na = "$&idd_off_na"
 set r_ibias_off_na = "$&ibias_off_na"
-alter ven dc=3.3
+alter ven dc = $&supply
 
 * START-UP FROM A SUPPLY RAMP
 save i(v.xl0.vm) i(v.xl11.vm)

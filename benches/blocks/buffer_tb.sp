@@ -1,22 +1,19 @@
 cenota_buffer block testbench
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
 .include ../../build/xschem/cenota_buffer.spice
 
-.param vsup=3.3 swing=0.2
-.temp 27
+.param swing=0.2
 
 * SUPPLY AND LOCAL BIAS
-Vdd vdd 0 {vsup}
-Vdut vddb 0 {vsup}
+Vdd vdd 0 {vdd}
+Vdut vddb 0 {vdd}
 Iib 0 nbias 100n
 XMNB nbias nbias 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
 XMNP pbias nbias 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
 XMPB pbias pbias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 m=1
 
 * BUFFER UNDER TEST AND THE FAR END OF THE ARRAY
-Vin in 0 dc {vsup/2} ac 1 sin({vsup/2} {swing} 50)
-Vfar far 0 dc {vsup/2} sin({vsup/2} {-swing} 50)
+Vin in 0 dc {vdd/2} ac 1 sin({vdd/2} {swing} 50)
+Vfar far 0 dc {vdd/2} sin({vdd/2} {-swing} 50)
 Xbuf vddb 0 in out gp gn nbias pbias vddb 0 cenota_buffer
 Xfar vdd 0 far outfar gpfar gnfar nbias pbias vdd 0 cenota_buffer
 Rarr out outfar 331k noisy=0
@@ -29,10 +26,10 @@ XMCP copyp gp vdd vdd sg13_hv_pmos w=4u l=10u ng=1 m=1
 XMCN copyn gn 0 0 sg13_hv_nmos w=4u l=10u ng=1 m=1
 XMCPFAR copypfar gpfar vdd vdd sg13_hv_pmos w=4u l=10u ng=1 m=1
 XMCNFAR copynfar gnfar 0 0 sg13_hv_nmos w=4u l=10u ng=1 m=1
-Vcopyp copyp 0 {vsup/2}
-Vcopyn copyn 0 {vsup/2}
-Vcopypfar copypfar 0 {vsup/2}
-Vcopynfar copynfar 0 {vsup/2}
+Vcopyp copyp 0 {vdd/2}
+Vcopyn copyn 0 {vdd/2}
+Vcopypfar copypfar 0 {vdd/2}
+Vcopynfar copynfar 0 {vdd/2}
 
 * NOISELESS COPIES FOR THE NOISE OUTPUT
 * Gains are set from the operating point to one finger of M5 and M6.
@@ -42,7 +39,10 @@ Gfp sense 0 vdd gpfar 1
 Gfn 0 sense gnfar 0 1
 Rsense sense 0 1 noisy=0
 
-.options reltol=1e-4 method=gear
+* The header brings the ladder's 1 Tohm node shunts and KLU. A shunt of 1e30 ohm turns the
+* shunts off, because they would swamp the leakage-level currents here, and KLU gives way to
+* the sparse solver, because KLU breaks .noise.
+.options reltol=1e-4 method=gear sparse rshunt=1e30
 
 .control
 set num_threads=1
@@ -137,7 +137,8 @@ alter Vin dc=0
 op
 let value = @n.xbuf.xm6.nsg13_hv_nmos[ids] / (1e-9 * $isb_na)
 set low_input_i6_ratio = $&value
-alter Vin dc=1.65
+let value = @Vdd[dc] / 2
+alter Vin dc = $&value
 
 * BIAS OFF
 alter Iib dc=0
@@ -147,12 +148,12 @@ set ioff_na = $&value
 alter Iib dc=100n
 
 * SUPPLY ENDS
-alterparam vsup=3.0
+alterparam vdd=3.0
 reset
 op
 let value = 1e9 * (@n.xbuf.xm5.nsg13_hv_pmos[ids] + @n.xbuf.xm6.nsg13_hv_nmos[ids]) / 2
 set isb_3v0_na = $&value
-alterparam vsup=3.6
+alterparam vdd=3.6
 reset
 op
 let value = 1e9 * (@n.xbuf.xm5.nsg13_hv_pmos[ids] + @n.xbuf.xm6.nsg13_hv_nmos[ids]) / 2

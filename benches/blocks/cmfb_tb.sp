@@ -1,14 +1,15 @@
 CENOTA common-mode feedback block testbench
 
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
 .include ../../build/xschem/cenota_cmfb.spice
 
-.param supply=3.3
+* The header brings the ladder's 1 Tohm node shunts and KLU. KLU gives way to the sparse solver,
+* because KLU breaks .noise. The shunts stay, because the recovery sweep does not converge at ss
+* and 0 C without them.
+.options sparse
 
 * SUPPLIES
-vdd vdd 0 {supply}
-vddb vddb 0 {supply}
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 vss vss 0 0
 evref vref 0 vdd 0 0.5
 rvcm vref vcm 10k
@@ -36,10 +37,11 @@ XDUT vdd vss senp senn vcm cp cn nbias pbias vdd vss cenota_cmfb
 
 .control
 set num_threads=1
+let supply = @vdd[dc]
 
 * Each analysis opens a new plot, so every figure is kept in a string variable.
 
-* TRANSFER AT 3.3 V
+* TRANSFER AT THE CORNER SUPPLY
 dc verr -0.15 0.15 0.01
 let icp = i(ecp)
 let icn = i(ecn)
@@ -104,8 +106,8 @@ alter vddb dc=3.6
 op
 let icp_3v6_na = i(ecp)*1e9
 set r_icp_3v6_na = "$&icp_3v6_na"
-alter vdd dc=3.3
-alter vddb dc=3.3
+alter vdd dc = $&supply
+alter vddb dc = $&supply
 
 * NOISE
 noise v(np) verr dec 10 1 100

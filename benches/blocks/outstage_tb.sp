@@ -1,22 +1,17 @@
 cenota_outstage block testbench
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
 .include ../../build/xschem/cenota_buffer.spice
 .include ../../build/xschem/cenota_outstage.spice
 
-.param vsup=3.3
-.temp 27
-
 * SUPPLY AND LOCAL BIAS
-Vdd vdd 0 {vsup}
+Vdd vdd 0 {vdd}
 Iib 0 nbias 100n
 XMNB nbias nbias 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
 XMNP pbias nbias 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
 XMPB pbias pbias vdd vdd sg13_hv_pmos w=2u l=10u ng=1 m=1
 
 * BUFFERS AND ARRAY
-Vinp inp 0 dc {vsup/2} ac 0.5
-Vinn inn 0 dc {vsup/2} ac -0.5
+Vinp inp 0 dc {vdd/2} ac 0.5
+Vinn inn 0 dc {vdd/2} ac -0.5
 Xbufp vdd 0 inp bufp gpp gnp nbias pbias vdd 0 cenota_buffer
 Xbufn vdd 0 inn bufn gpn gnn nbias pbias vdd 0 cenota_buffer
 Rarr bufp bufn 490k noisy=0
@@ -25,12 +20,15 @@ Ccmfbn bufn 0 0.3p
 
 * OUTPUT STAGE WITH ITS OUTPUTS HELD AT VCM
 Xout vdd 0 gpp gnp gpn gnn outp outn nbias pbias vdd 0 cenota_outstage
-Voutp outp 0 dc {vsup/2} ac 0
-Voutn outn 0 dc {vsup/2} ac 0
+Voutp outp 0 dc {vdd/2} ac 0
+Voutn outn 0 dc {vdd/2} ac 0
 Hsensep sensep 0 Voutp 1
 Hsensed sensed sensep Voutn -1
 
-.options reltol=1e-4 method=gear
+* The header brings the ladder's 1 Tohm node shunts and KLU. A shunt of 1e30 ohm turns the
+* shunts off, because they would swamp the leakage-level currents here, and KLU gives way to
+* the sparse solver, because KLU breaks .noise.
+.options reltol=1e-4 method=gear sparse rshunt=1e30
 
 .control
 set num_threads=1
@@ -105,12 +103,12 @@ let value = 1e3 * $margin
 set headroom_mv = $&value
 
 * SUPPLY ENDS
-alterparam vsup=3.0
+alterparam vdd=3.0
 reset
 op
 let value = -1e9 * i(Voutp)
 set imbalance_3v0_na = $&value
-alterparam vsup=3.6
+alterparam vdd=3.6
 reset
 op
 let value = -1e9 * i(Voutp)

@@ -1,0 +1,166 @@
+# Runs at the crossings
+
+CENOTA is signed off at three locked corners: tt (3.3 V, 27 C), ss (3.0 V, 0 C, wcs passives) and
+ff (3.6 V, 70 C, bcs passives). The ranges of 3.0 V to 3.6 V and 0 C to 70 C also allow corners
+that none of these reaches: slow transistors cold, fast transistors hot at the low supply, and
+passives skewed against the transistors. We ran every block testbench and the ladder's start-up
+and common-mode loop benches once at each of these crossings, outside CI, with the configuration
+benches/crossings.toml. Every figure below comes from runs on the circuit of commit 0fb43aa (the
+drawn OTA of commit 9314f91 and its extraction).
+
+## Corners
+
+| Corner | Transistors | Supply | Temperature | Passives (res, cap, hbt) | Runs |
+|---|---|---|---|---|---|
+| tt | tt | 3.3 V | 27 C | typical | block testbenches |
+| ss_cold | ss | 3.0 V | 0 C | wcs | every bench |
+| ff_hot_low | ff | 3.0 V | 70 C | bcs | every bench |
+| ss_bcs | ss | 3.3 V | 27 C | bcs | every bench |
+| ff_wcs | ff | 3.3 V | 27 C | wcs | every bench |
+| ss | ss | 3.0 V | 0 C | wcs | start-up with a 1 ms ramp |
+| ff | ff | 3.6 V | 70 C | bcs | start-up with a 1 ms ramp |
+
+The ss corner is the locked one and equals ss_cold. A run is one command, for example
+`signoff sim benches/crossings.toml startup --corner ss_cold`, and `make crossings` runs them all.
+
+## Set-up
+
+- The ladder benches simulate the same netlists as CI: the drawn OTA as extracted with its fingers
+  merged (build/extracted/cenota_ota_merged.spice) and the schematic of cenota_bias, with the
+  [spice] options of signoff/cenota.toml.
+- The block testbenches simulate the schematic leaves in build/xschem. signoff gives them the
+  corner's models, temperature and vdd. Each testbench still steps the supply to 3.0 V and 3.6 V
+  for its own supply figures, and array_tb returns to the corner's temperature after its 0, 27 and
+  70 C points.
+- The header also brings the ladder's 1 Tohm node shunts and KLU. Every block testbench uses the
+  sparse solver, because KLU breaks .noise. buffer_tb, outstage_tb and bias_tb switch the shunts
+  off (rshunt=1e30), because they would set the output resistance and the en-low current. array_tb
+  and cmfb_tb keep them: without them array_tb at ss_bcs started two operating points from a
+  transient (hd3_db read 16.3 dB and noise_ratio 0.0006), and cmfb_tb at ss_cold lost its operating
+  point from the recovery sweep on.
+- At tt the testbenches give the figures of the plain ngspice runs of `make blocks` within 0.15%.
+  The exceptions are currents under 3.5 nA in array_tb and cmfb_tb, which the shunts move by at
+  most 0.08 nA (imid_na reads 2.12 nA against 2.05 nA).
+- The start-up ramp is the parameter ramp of benches/startup.sp (10 us unless a row sets it). At
+  tt, signoff/cenota.toml gives 0.3275 ms with the committed deck and with the parameterised one
+  (0.327468 ms and 0.327475 ms).
+
+Each judged row takes its limit from the specification, a project row of signoff/cenota.toml, a
+budget of the plan (CENOTA architecture, Budgets) or design review DR-2, and its about text names
+the source. A figure without a budget is printed by a stretch row and judged by none. Four limits
+are derived from a budget rather than read from it:
+
+- headroom_mv of at least 200 mV is applied at every corner, although the budget names ss, 0 C,
+  3.0 V.
+- The buffer output resistance may be 2% of the 331 kohm code 7 array, 6.62 kohm.
+- Each OTA output resistance must reach 10 Gohm, because the 2.5 Gohm of node 1 is shared by four
+  OTA outputs.
+- ibias takes the +-20% window of Isb (80 nA to 120 nA), because Isb is a fixed multiple of ibias.
+
+## Block testbenches
+
+A judged figure that misses its limit is marked (missed). The last column counts the judged rows
+that were met.
+
+| Run | Netlist | Corner | isb_na | isb_3v0_na | isb_3v6_na | headroom_mv | peaking_db | rout_kohm | noise_uv | low_input_i6_ratio | bw_khz | hd3_db | Judged rows |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | | | 240 to 360 | 240 to 360 | 240 to 360 | at least 200 | at most 1 | at most 6.62 | at most 20 | at most 4 | | | |
+| `signoff sim benches/crossings.toml buffer_tb --corner tt` | leaves | tt | 286.5 | 284.6 | 288.8 | 269.6 | 0 | 0.2088 | 12.52 | 3.796 | 201.6 | 80.01 | 8 of 8 |
+| `signoff sim benches/crossings.toml buffer_tb --corner ss_cold` | leaves | ss_cold | 280.8 | 280.8 | 285.1 | 356.6 | 0 | 0.1835 | 12.43 | 3.939 | 244 | 80.11 | 8 of 8 |
+| `signoff sim benches/crossings.toml buffer_tb --corner ff_hot_low` | leaves | ff_hot_low | 289.4 | 289.4 | 293.5 | 148.4 (missed) | 0 | 0.2685 | 12.96 | 3.577 | 131.7 | 82.43 | 7 of 8, headroom_mv 51.6 mV short |
+| `signoff sim benches/crossings.toml buffer_tb --corner ss_bcs` | leaves | ss_bcs | 285.4 | 283.6 | 287.6 | 311.6 | 0 | 0.2099 | 12.93 | 3.806 | 204 | 79.69 | 8 of 8 |
+| `signoff sim benches/crossings.toml buffer_tb --corner ff_wcs` | leaves | ff_wcs | 287.6 | 285.7 | 290.1 | 225.2 | 0 | 0.2077 | 12.11 | 3.784 | 199.3 | 80.32 | 8 of 8 |
+
+| Run | Netlist | Corner | rout_p_gohm | rout_n_gohm | noise_uv | headroom_mv | gm_ns | iq_na | imbalance_p_na | isupply_na | Judged rows |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | | | at least 10 | at least 10 | at most 55 | at least 200 | | | | | |
+| `signoff sim benches/crossings.toml outstage_tb --corner tt` | leaves | tt | 1.02e+05 | 1.02e+05 | 46.43 | 503.4 | 16.4 | 2.86 | 0.01688 | 1081 | 4 of 4 |
+| `signoff sim benches/crossings.toml outstage_tb --corner ss_cold` | leaves | ss_cold | 9.03e+04 | 9.03e+04 | 48.36 | 286.1 | 16.21 | 2.806 | 0.0284 | 1066 | 4 of 4 |
+| `signoff sim benches/crossings.toml outstage_tb --corner ff_hot_low` | leaves | ff_hot_low | 1.89e+04 | 1.89e+04 | 44.46 | 432.5 | 16.37 | 2.889 | 0.001813 | 1089 | 4 of 4 |
+| `signoff sim benches/crossings.toml outstage_tb --corner ss_bcs` | leaves | ss_bcs | 9.76e+04 | 9.76e+04 | 47.59 | 451.4 | 16.27 | 2.85 | 0.02129 | 1078 | 4 of 4 |
+| `signoff sim benches/crossings.toml outstage_tb --corner ff_wcs` | leaves | ff_wcs | 1.04e+05 | 1.04e+05 | 45.27 | 554.9 | 16.53 | 2.87 | 0.01239 | 1084 | 4 of 4 |
+
+| Run | Netlist | Corner | span | step_max_pct | step_min_pct | vov_code3_mv | vov_code4_mv | op_failures | r_code3_kohm | imid_na | hd3_db | temp_exponent | Judged rows |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | | | 2.0 to 2.45 | at most 18 | at least 5 | at least 400 | at least 400 | 0 | | | | | |
+| `signoff sim benches/crossings.toml array_tb --corner tt` | leaves | tt | 2.201 | 13.32 | 10.52 | 481.1 | 677.7 | 0 | 522.5 | 2.124 | 39.26 | 0.5013 | 6 of 6 |
+| `signoff sim benches/crossings.toml array_tb --corner ss_cold` | leaves | ss_cold | 2.208 | 13.32 | 10.52 | 476.6 | 667.3 | 0 | 514.8 | 1.504 | 38.85 | 0.4981 | 6 of 6 |
+| `signoff sim benches/crossings.toml array_tb --corner ff_hot_low` | leaves | ff_hot_low | 2.194 | 13.32 | 10.52 | 496.4 | 705.4 | 0 | 547.5 | 2.665 | 40.1 | 0.501 | 6 of 6 |
+| `signoff sim benches/crossings.toml array_tb --corner ss_bcs` | leaves | ss_bcs | 2.193 | 13.32 | 10.52 | 494.9 | 699 | 0 | 536 | 1.847 | 39.72 | 0.4993 | 6 of 6 |
+| `signoff sim benches/crossings.toml array_tb --corner ff_wcs` | leaves | ff_wcs | 2.212 | 13.32 | 10.52 | 467 | 655.8 | 0 | 508.6 | 2.608 | 38.77 | 0.5021 | 6 of 6 |
+
+No figure of cmfb_tb has a budget, so none is judged.
+
+| Run | Netlist | Corner | gm_us | icp_hi_na | icp_lo_na | gm_d100_us | ils_low_na | ils_high_na | ils_off_na | f3_khz | istby_na |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `signoff sim benches/crossings.toml cmfb_tb --corner tt` | leaves | tt | 1.347 | 165.2 | -164.8 | 1.009 | 205.1 | -208.5 | 0.1477 | 74.89 | 299.5 |
+| `signoff sim benches/crossings.toml cmfb_tb --corner ss_cold` | leaves | ss_cold | 1.361 | 165.9 | -165.1 | 1.009 | 204.1 | -207.2 | 0.1409 | 78.38 | 295.9 |
+| `signoff sim benches/crossings.toml cmfb_tb --corner ff_hot_low` | leaves | ff_hot_low | 1.286 | 160.9 | -160.3 | 0.9916 | 204.7 | -207.2 | 0.115 | 69.21 | 303.3 |
+| `signoff sim benches/crossings.toml cmfb_tb --corner ss_bcs` | leaves | ss_bcs | 1.313 | 162.7 | -162.2 | 0.9986 | 204.7 | -208.2 | 0.1213 | 74.92 | 298.5 |
+| `signoff sim benches/crossings.toml cmfb_tb --corner ff_wcs` | leaves | ff_wcs | 1.382 | 167.8 | -167.5 | 1.02 | 205.6 | -208.8 | 0.1803 | 74.79 | 300.6 |
+
+| Run | Netlist | Corner | ibias_na | ibias_min_na | ibias_max_na | ibias_3v0_na | ibias_3v6_na | idd_on_ua | idd_off_na | startup_us | Judged rows |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | | | 80 to 120 | at least 80 | at most 120 | 80 to 120 | 80 to 120 | | | | |
+| `signoff sim benches/crossings.toml bias_tb --corner tt` | cenota_bias schematic | tt | 101.5 | 101.5 | 101.5 | 101.1 | 101.9 | 1.344 | 0.002738 | 7.883 | 5 of 5 |
+| `signoff sim benches/crossings.toml bias_tb --corner ss_cold` | cenota_bias schematic | ss_cold | 100.9 | 100.9 | 100.9 | 100.9 | 101.7 | 1.337 | 3.343e-05 | 8.889 | 5 of 5 |
+| `signoff sim benches/crossings.toml bias_tb --corner ff_hot_low` | cenota_bias schematic | ff_hot_low | 101.3 | 101.3 | 101.3 | 101.3 | 102.2 | 1.342 | 0.06095 | 6.068 | 5 of 5 |
+| `signoff sim benches/crossings.toml bias_tb --corner ss_bcs` | cenota_bias schematic | ss_bcs | 101.2 | 101.2 | 101.2 | 100.9 | 101.6 | 1.341 | 0.0001177 | 8.245 | 5 of 5 |
+| `signoff sim benches/crossings.toml bias_tb --corner ff_wcs` | cenota_bias schematic | ff_wcs | 101.7 | 101.7 | 101.7 | 101.4 | 102.2 | 1.347 | 0.0425 | 7.451 | 5 of 5 |
+
+## Ladder benches
+
+The start-up bench settles at every crossing, in 0.33 ms to 0.35 ms with the 10 us ramp and in
+1.22 ms to 1.24 ms (0.22 ms to 0.24 ms after the ramp ends) with the 1 ms ramp. Each run took
+under two minutes on one core. At ss, where signoff/pending lists the start-up transient as
+stopping with "timestep too small", it settles here on the extracted OTA.
+
+| Run | Netlist | Corner | Ramp | settle_ms | worst_end_cm_mv | Wall time | Verdict |
+|---|---|---|---|---|---|---|---|
+| limit | | | | at most 5 | | | |
+| `signoff sim benches/crossings.toml startup --corner ss_cold` | extracted OTA, schematic bias | ss_cold | 10 us | 0.3458 | 3.647 | 97 s | met |
+| `signoff sim benches/crossings.toml startup --corner ff_hot_low` | extracted OTA, schematic bias | ff_hot_low | 10 us | 0.3264 | 1.420 | 95 s | met |
+| `signoff sim benches/crossings.toml startup --corner ss_bcs` | extracted OTA, schematic bias | ss_bcs | 10 us | 0.3271 | 3.184 | 96 s | met |
+| `signoff sim benches/crossings.toml startup --corner ff_wcs` | extracted OTA, schematic bias | ff_wcs | 10 us | 0.3274 | 2.291 | 92 s | met |
+| `signoff sim benches/crossings.toml startup_slow --corner ss` | extracted OTA, schematic bias | ss | 1 ms | 1.235 | 3.647 | 87 s | met |
+| `signoff sim benches/crossings.toml startup_slow --corner ff` | extracted OTA, schematic bias | ff | 1 ms | 1.218 | 2.071 | 85 s | met |
+
+Each cmloop run covers the eight codes. The phase margin is the worse of nodes 1 and 5.
+
+| Run | Netlist | Corner | pm_deg, worst code | Node 1 unity gain | Node 5 unity gain | cm_err_mv, worst code | Verdict |
+|---|---|---|---|---|---|---|---|
+| limit | | | at least 55 | | | at most 20 | |
+| `signoff sim benches/crossings.toml cmloop --corner ss_cold` | extracted OTA | ss_cold | 108.7 (node 5) | 14.1 kHz | 2.90 kHz | 3.884 | both met |
+| `signoff sim benches/crossings.toml cmloop --corner ff_hot_low` | extracted OTA | ff_hot_low | none | never crosses | 3.18 kHz | 1.953 (not accepted) | no figure |
+| `signoff sim benches/crossings.toml cmloop --corner ss_bcs` | extracted OTA | ss_bcs | none | never crosses | 3.27 kHz | 3.391 (not accepted) | no figure |
+| `signoff sim benches/crossings.toml cmloop --corner ff_wcs` | extracted OTA | ff_wcs | 108.9 (node 5) | 15.0 kHz | 3.02 kHz | 2.495 | both met |
+
+The margins hardly move with the code (108.68 deg to 108.71 deg at ss_cold). The enable bench was
+not run.
+
+## Misses and runs without a figure
+
+**Buffer headroom at ff and 70 C.** buffer_tb gives 148.4 mV at ff_hot_low against the 200 mV
+budget, and 149.0 mV in the same testbench at the locked ff corner (3.6 V), so the supply plays no
+part. The device is XMB, the nbias sink on the gate node gn of M6. Its drain sits at the VGS of M6,
+0.337 V at ff and 70 C, against a VDSAT of 0.189 V. The budget names ss, 0 C, 3.0 V as the worst
+case, where the same testbench gives 356.6 mV, but for this device fast and hot is the worst case.
+XMB is still in saturation, and every other judged row of the buffer is met there.
+
+**No unity crossing in cmloop with typical or bcs capacitors.** At ff_hot_low and ss_bcs the
+loop gain of node 1 falls to about +1 dB near 30 kHz and then stays between +0.8 dB and +2.4 dB up
+to 100 MHz, so the bench stops with "node 1 loop gain never crosses unity" at every code, and
+signoff discards the common-mode figure that was printed before. The same bench of
+signoff/cenota.toml on this netlist stops the same way at tt and ff, and gives the figures above
+at ss. The floor is the ratio of the two impedances across the injection source: the sense side
+of node 1 carries the CMFB input pairs (2/80 um) of four OTAs, and the node side about 1 pF of
+common-mode capacitance. In a copy of the ss_bcs deck at code 3 with 1 pF more per side on node
+1, the floor fell from +2.4 dB to -3.2 dB at 100 kHz and node 1 crossed unity at 5.3 kHz with
+122 deg of margin. Where the floor stays below 0 dB (ss_cold and ff_wcs) it still raises the
+node 1 margins (153 deg to 154 deg), so they do not describe the loop either. Node 5, with two
+OTAs and the 0.5 pF load, has a smaller ratio, and its 108.7 deg should be confirmed as well. A
+figure needs a loop measurement that does not rely on a high-impedance sense side, for example
+voltage and current injection combined. The bench was not changed here.
+
+**Array linearity.** hd3_db of array_tb stays at 38.8 dB to 40.1 dB over the crossings, for
+200 mV peak across the array. It is not judged, because no budget is stated at that amplitude.
