@@ -125,18 +125,24 @@ stopping with "timestep too small", it settles here on the extracted OTA.
 | `signoff sim benches/crossings.toml startup_slow --corner ss` | extracted OTA, schematic bias | ss | 1 ms | 1.235 | 3.647 | 87 s | met |
 | `signoff sim benches/crossings.toml startup_slow --corner ff` | extracted OTA, schematic bias | ff | 1 ms | 1.218 | 2.071 | 85 s | met |
 
-Each cmloop run covers the eight codes. The phase margin is the worse of nodes 1 and 5.
+Each cmloop run covers the eight codes. The phase margin is the worse of nodes 1 and 5, and the
+loop gain combines a voltage and a current injection at the sense inputs (benches/cmloop.sp).
+These runs were made on commit 200f2dd, whose circuit and extraction equal those of the runs
+above.
 
 | Run | Netlist | Corner | pm_deg, worst code | Node 1 unity gain | Node 5 unity gain | cm_err_mv, worst code | Verdict |
 |---|---|---|---|---|---|---|---|
 | limit | | | at least 55 | | | at most 20 | |
-| `signoff sim benches/crossings.toml cmloop --corner ss_cold` | extracted OTA | ss_cold | 108.7 (node 5) | 14.1 kHz | 2.90 kHz | 3.884 | both met |
-| `signoff sim benches/crossings.toml cmloop --corner ff_hot_low` | extracted OTA | ff_hot_low | none | never crosses | 3.18 kHz | 1.953 (not accepted) | no figure |
-| `signoff sim benches/crossings.toml cmloop --corner ss_bcs` | extracted OTA | ss_bcs | none | never crosses | 3.27 kHz | 3.391 (not accepted) | no figure |
-| `signoff sim benches/crossings.toml cmloop --corner ff_wcs` | extracted OTA | ff_wcs | 108.9 (node 5) | 15.0 kHz | 3.02 kHz | 2.495 | both met |
+| `signoff sim benches/crossings.toml cmloop --corner ss_cold` | extracted OTA | ss_cold | 82.87 (node 1) | 3.49 kHz | 1.95 kHz | 3.884 | both met |
+| `signoff sim benches/crossings.toml cmloop --corner ff_hot_low` | extracted OTA | ff_hot_low | 81.91 (node 1) | 3.58 kHz | 2.02 kHz | 1.953 | both met |
+| `signoff sim benches/crossings.toml cmloop --corner ss_bcs` | extracted OTA | ss_bcs | 82.17 (node 1) | 3.73 kHz | 2.09 kHz | 3.391 | both met |
+| `signoff sim benches/crossings.toml cmloop --corner ff_wcs` | extracted OTA | ff_wcs | 82.59 (node 1) | 3.59 kHz | 2.01 kHz | 2.495 | both met |
 
-The margins hardly move with the code (108.68 deg to 108.71 deg at ss_cold). The enable bench was
-not run.
+The margins hardly move with the code (81.91 deg to 81.92 deg at ff_hot_low). The first cmloop
+runs, with a voltage injection alone, found no unity crossing of node 1 at ff_hot_low and ss_bcs
+and gave 153 deg and 108.7 deg elsewhere: the sense inputs of four OTAs load node 1 about as much
+as its own 1 pF of common-mode capacitance, which set a floor near 0 dB under the measured gain.
+The bench now measures the loop with both injections.
 
 ## Misses and runs without a figure
 
@@ -146,21 +152,6 @@ part. The device is XMB, the nbias sink on the gate node gn of M6. Its drain sit
 0.337 V at ff and 70 C, against a VDSAT of 0.189 V. The budget names ss, 0 C, 3.0 V as the worst
 case, where the same testbench gives 356.6 mV, but for this device fast and hot is the worst case.
 XMB is still in saturation, and every other judged row of the buffer is met there.
-
-**No unity crossing in cmloop with typical or bcs capacitors.** At ff_hot_low and ss_bcs the
-loop gain of node 1 falls to about +1 dB near 30 kHz and then stays between +0.8 dB and +2.4 dB up
-to 100 MHz, so the bench stops with "node 1 loop gain never crosses unity" at every code, and
-signoff discards the common-mode figure that was printed before. The same bench of
-signoff/cenota.toml on this netlist stops the same way at tt and ff, and gives the figures above
-at ss. The floor is the ratio of the two impedances across the injection source: the sense side
-of node 1 carries the CMFB input pairs (2/80 um) of four OTAs, and the node side about 1 pF of
-common-mode capacitance. In a copy of the ss_bcs deck at code 3 with 1 pF more per side on node
-1, the floor fell from +2.4 dB to -3.2 dB at 100 kHz and node 1 crossed unity at 5.3 kHz with
-122 deg of margin. Where the floor stays below 0 dB (ss_cold and ff_wcs) it still raises the
-node 1 margins (153 deg to 154 deg), so they do not describe the loop either. Node 5, with two
-OTAs and the 0.5 pF load, has a smaller ratio, and its 108.7 deg should be confirmed as well. A
-figure needs a loop measurement that does not rely on a high-impedance sense side, for example
-voltage and current injection combined. The bench was not changed here.
 
 **Array linearity.** hd3_db of array_tb stays at 38.8 dB to 40.1 dB over the crossings, for
 200 mV peak across the array. It is not judged, because no budget is stated at that amplitude.
