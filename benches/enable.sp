@@ -3,6 +3,9 @@
 .include fixture.spice
 vsup vsupply 0 dc {vdd} sin({vdd} 5m 100)
 
+* KLU needs tens of iterations a point, and drifts, once the holds are on; the sparse solver does not
+.options sparse
+
 .control
 set num_threads=1
 let vs = @vsup[dc]
@@ -11,9 +14,26 @@ alter vcode0 dc = $&bit
 alter vcode1 dc = $&bit
 
 * TONE AND EN
-* en falls at 40 ms and rises at 42 ms, each edge 10 us
+* en falls at 40 ms and rises at 42 ms, each edge 10 us. Each edge is given as 21 points 0.5 us
+* apart, so that no time step jumps across the point where the hold switches take over, which
+* ngspice fails to converge on.
 alter @vdrive[sin] = [ 0 50m 50 ]
-alter @ven[pwl] = [ 0 $&vs 40m $&vs 40.01m 0 42m 0 42.01m $&vs ]
+set edge = ( 0 $&vs )
+let k = 0
+while k <= 20
+  let t = 40e-3 + k*0.5e-6
+  let level = (1 - k/20)*vs
+  set edge = ( $edge $&t $&level )
+  let k = k + 1
+end
+let k = 0
+while k <= 20
+  let t = 42e-3 + k*0.5e-6
+  let level = k/20*vs
+  set edge = ( $edge $&t $&level )
+  let k = k + 1
+end
+alter @ven[pwl] = [ $edge ]
 save outd vcm outp outn xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n xdut.v4p xdut.v4n
 tran 20u 82m
 wrdata enable.dat v(outd)

@@ -3,6 +3,9 @@
 .include fixture.spice
 vsup vsupply 0 dc {vdd} sin({vdd} 5m 100)
 
+* KLU needs tens of iterations a point, and drifts, once the holds are on; the sparse solver does not
+.options sparse
+
 .control
 set num_threads=1
 let vsupply = @vsup[dc]
@@ -11,8 +14,17 @@ alter vcode0 dc = $&bit
 alter vcode1 dc = $&bit
 
 * EN FALLS AT 12 MS
+* a 10 us edge given as 21 points 0.5 us apart, as in the enable bench
 let fall = vsupply
-alter @ven[pwl] = [ 0 $&fall 12m $&fall 12.01m 0 ]
+set edge = ( 0 $&fall )
+let k = 0
+while k <= 20
+  let t = 12e-3 + k*0.5e-6
+  let level = (1 - k/20)*fall
+  set edge = ( $edge $&t $&level )
+  let k = k + 1
+end
+alter @ven[pwl] = [ $edge ]
 save vsupply vsup#branch vcm outp outn xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n xdut.v4p xdut.v4n
 tran 10u 24m
 

@@ -108,3 +108,96 @@ Second review
      - Array testbench at tt: at most 2.1 nA leaves the midpoint at any code. CMFB testbench:
        +-165 nA at +-150 mV of common-mode error. Output-stage testbench: 0.017 nA of systematic
        imbalance per output.
+
+Third review
+------------
+
+The landed ladder was measured again, and the plan gained a disabled state that holds every
+node, a trim search by bisection, an enable bench and a drawn OTA. The first five rows are the
+repairs found on the landed ladder, the others the cases of the review of the amended plan.
+Figures of ladder benches come from the drawn OTA as extracted with its fingers merged, unless a
+row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix built
+     - Run that covers it
+   * - 3-A
+     - The whole CI run took 64 to 71 minutes on 8 cores. Every code of the trim search ran an
+       `op` and then an `ac` that computed the same operating point again, 18 operating points a
+       trimmed run, and the sweep, cmloop, buffer and power benches did the same.
+     - degrades margin
+     - The trim search bisects the rising code table in three or four AC analyses, and every
+       measuring analysis keeps its operating point for the common-mode check (doc/notes/ci-time.md).
+     - tests/test_measure.py compares the bisection with the exhaustive pick for targets beside
+       every step and outside the table, and fails a falling table. tests/test_trim.py counts the
+       operating points of each kind of run on the stand-in ladder (at most five, six for psrr).
+       CI_TIME_PLACEHOLDER
+   * - 3-B
+     - With en low only ibias was cut, and the bias nodes were left to leakage: 152 nA at ff, an
+       en-low operating point only through the transient fallback, and a transient that stopped
+       within 10 us of en starting to fall.
+     - breaks a row
+     - Every diode-held gate of the OTA is held at its off rail by a switch from en or enb
+       (cenota_ota gains en and enb). ENABLE_FIX_PLACEHOLDER
+     - ENABLE_RUN_PLACEHOLDER
+   * - 3-C
+     - The start-up transient at ss stopped with "timestep too small, trouble with node vdd" at
+       43.6 us (commit c3ed810, schematic).
+     - breaks a row
+     - STARTUP_FIX_PLACEHOLDER
+     - Bench startup at ss: 0.346 ms (signoff sim, extracted OTA), and 0.326 ms to 0.346 ms at the
+       four crossings, 1.22 ms and 1.24 ms with a 1 ms ramp at ff and ss (doc/crossings.md).
+   * - 3-D
+     - The review run that releases every node from vdd took 27 minutes for 0.96 ms of its
+       transient and gave no figure.
+     - degrades margin
+     - The run uses the node fixture (nodes 1 and 5 with every OTA that drives them) and saves only
+       the measured nodes.
+     - `signoff sim benches/review/review.toml dr2_from_vdd`: held at 3.29, 2.99 and 3.59 V, both
+       node common modes are back within 20 mV of vcm 0.088 ms (tt), 0.111 ms (ss) and 0.076 ms
+       (ff) after release, 6 minutes of wall time for the three corners.
+   * - 3-E
+     - The common-mode loop was measured by a voltage injection alone. On the drawn OTA the sense
+       inputs of four OTAs load node 1 about as much as its own capacitance, so at tt and ff the
+       measured gain never crossed unity, and elsewhere it read 106 deg to 154 deg.
+     - breaks a row
+     - cmloop combines a voltage and a current injection, T = (Tv Ti - 1)/(Tv + Ti + 2).
+     - tests/test_cmloop.py: a stand-in loop with as much sense as node capacitance gives its
+       known unity gain within 1% and 90 deg. Bench cmloop: 81.8 deg to 82.9 deg at tt, ss, ff and
+       the four crossings, every code.
+   * - 3-1
+     - Holding gp and gn alone shorts the floating class-AB pair, whose bias nodes decay only by
+       leakage.
+     - breaks a row
+     - vbn is held at vss and vbp at vdd with the other nodes, and so are the b2 mirror, the CMFB
+       mirrors and clamps and the output stage's cascode bias.
+     - IDD_OFF_PLACEHOLDER
+   * - 3-2
+     - The enable row as first written asked for the tone within 1% after 5 ms, which the slowest
+       Butterworth pole cannot give.
+     - breaks a row
+     - The enable rows ask for every node common mode within 20 mV of vcm within 5 ms, and the
+       tone's amplitude within 1% 20 ms after en rises.
+     - ENABLE_ROWS_PLACEHOLDER
+   * - 3-3
+     - A bisection of three or four AC analyses, a common-mode op and the measurement make five to
+       seven operating points a run.
+     - degrades margin
+     - The common-mode check reads the measurement's own operating point, so a run holds the
+       search and one measuring analysis (two for psrr).
+     - tests/test_trim.py (at most five operating points, six for psrr); the whole CI run's wall
+       time in the README.
+   * - 3-4
+     - Magic extracts each finger as a device of its own, which multiplies the ladder's devices.
+     - breaks a row
+     - layout/merge_fingers.py merges the parallel fingers of each device into one with w and ng,
+       and signoff takes that netlist as the OTA's extraction (doc/notes/extracted-fingers.md).
+     - One ladder operating point at tt: 14.6 s on the schematic, 231 s on the netlist with one
+       device per finger (which also lands at 0.25 V instead of vcm), 15.9 s with the fingers
+       merged. Every ladder bench of the CI run simulates the merged netlist.
