@@ -1,3 +1,22 @@
+# GEOMETRY
+# Coordinates are in um, snapped to the 5 nm grid.
+
+proc ota_snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc ota_um {value} {
+    return [format %.3fum [ota_snap $value]]
+}
+
+# the current box becomes a labelled port
+proc ota_port {name layer} {
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
 namespace eval buffers {
     variable xc 0          ;# region centre line
     variable y0 0          ;# region bottom
@@ -19,14 +38,6 @@ namespace eval buffers {
 
 # GEOMETRY HELPERS
 
-proc buffers_grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc buffers_um {value} {
-    return [buffers_grid $value]um
-}
-
 proc buffers_x {x} {
     return [expr {$::buffers::xc + $::buffers::side * $x}]
 }
@@ -37,7 +48,7 @@ proc buffers_rect {layer x1 y1 x2 y2} {
     if {$a > $b} {lassign [list $a $b] b a}
     set c [expr {$::buffers::y0 + min($y1, $y2)}]
     set d [expr {$::buffers::y0 + max($y1, $y2)}]
-    box values [buffers_um $a] [buffers_um $c] [buffers_um $b] [buffers_um $d]
+    box values [ota_um $a] [ota_um $c] [ota_um $b] [ota_um $d]
     paint $layer
 }
 
@@ -86,7 +97,7 @@ proc buffers_device {name type w l nf guard ydir x y} {
     }
     set dx [expr {[buffers_x $x] - $ox}]
     set dy [expr {$::buffers::y0 + $y - $oy}]
-    move to [buffers_um [expr {$bx1 + $dx}]] [buffers_um [expr {$by1 + $dy}]]
+    move to [ota_um [expr {$bx1 + $dx}]] [ota_um [expr {$by1 + $dy}]]
     select clear
 }
 
@@ -303,10 +314,7 @@ proc buffers_lane {net x {bottom {}} {stub_top {}} {span {}}} {
 
 proc buffers_label {name layer x y} {
     buffers_rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    label $name c $layer
-    select area label
-    port make
-    select clear
+    ota_port $name $layer
 }
 
 # REGION
@@ -470,17 +478,17 @@ proc draw_buffers {x0 y0} {
     set stubs {}
     foreach {net x width} {vss -11.5 2 bufp -8.8 0.5 pbias -6.4 0.5 en -4.0 0.5 vdd 0 2
                            enb 4.0 0.5 ibias 6.4 0.5 bufn 8.8 0.5 vss 11.5 2} {
-        lappend stubs [list $net [buffers_grid [expr {$::buffers::xc + $x}]] $y0 $width]
+        lappend stubs [list $net [ota_snap [expr {$::buffers::xc + $x}]] $y0 $width]
     }
     units {*}$saved_units
-    set bbox [list $x0 $y0 [buffers_grid [expr {$x0 + 276.0}]] [buffers_grid [expr {$y0 + $height}]]]
+    set bbox [list $x0 $y0 [ota_snap [expr {$x0 + 276.0}]] [ota_snap [expr {$y0 + $height}]]]
     return [dict create bbox $bbox stubs $stubs]
 }
 proc array_paint {layer x1 y1 x2 y2} {
     lassign $::array_origin x0 y0
     set coords {}
     foreach value [list [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]] {
-        lappend coords [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+        lappend coords [ota_um $value]
     }
     box {*}$coords
     paint $layer
@@ -542,10 +550,7 @@ proc array_port {name layer x y} {
     lassign $::array_origin x0 y0
     box [format %.3fum [expr {$x0 + $x}]] [format %.3fum [expr {$y0 + $y}]] \
         [format %.3fum [expr {$x0 + $x}]] [format %.3fum [expr {$y0 + $y}]]
-    label $name c $layer
-    select area label
-    port make
-    select clear
+    ota_port $name $layer
 }
 
 # Spreads the groups of one side evenly. Slot by slot, the group furthest
@@ -866,19 +871,11 @@ proc draw_array {x0 y0} {
 }
 # HELPERS
 
-proc cmfb_snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc cmfb_um {value} {
-    return [format %.3fum [cmfb_snap $value]]
-}
-
 proc cmfb_paint {layer x1 y1 x2 y2} {
     global cmfb_origin
     lassign $cmfb_origin x0 y0
-    box values [cmfb_um [expr {$x0 + $x1}]] [cmfb_um [expr {$y0 + $y1}]] \
-        [cmfb_um [expr {$x0 + $x2}]] [cmfb_um [expr {$y0 + $y2}]]
+    box values [ota_um [expr {$x0 + $x1}]] [ota_um [expr {$y0 + $y1}]] \
+        [ota_um [expr {$x0 + $x2}]] [ota_um [expr {$y0 + $y2}]]
     paint $layer
 }
 
@@ -889,12 +886,9 @@ proc cmfb_via1 {x y} {
 proc cmfb_label {net layer x y} {
     global cmfb_origin
     lassign $cmfb_origin x0 y0
-    box values [cmfb_um [expr {$x0 + $x - 0.1}]] [cmfb_um [expr {$y0 + $y - 0.1}]] \
-        [cmfb_um [expr {$x0 + $x + 0.1}]] [cmfb_um [expr {$y0 + $y + 0.1}]]
-    label $net c $layer
-    select area label
-    port make
-    select clear
+    box values [ota_um [expr {$x0 + $x - 0.1}]] [ota_um [expr {$y0 + $y - 0.1}]] \
+        [ota_um [expr {$x0 + $x + 0.1}]] [ota_um [expr {$y0 + $y + 0.1}]]
+    ota_port $net $layer
 }
 
 # track extent
@@ -962,8 +956,8 @@ proc cmfb_mos {name type w l x bottom} {
         set dx 0.0
         set dy 0.18
     }
-    set llx [cmfb_um [expr {$x0 + $x - $dx}]]
-    set lly [cmfb_um [expr {$y0 + $bottom - $dy}]]
+    set llx [ota_um [expr {$x0 + $x - $dx}]]
+    set lly [ota_um [expr {$y0 + $bottom - $dy}]]
     box values $llx $lly $llx $lly
     magic::gencell sg13g2::sg13_hv_${type}mos cmfb_$name w $w l $l nf 1 m 1 \
         guard 0 topc 1 botc 0 viagate 0 viasrc 0 viadrn 0
@@ -1261,7 +1255,7 @@ proc draw_cmfb {x0 y0} {
             cmfb_trunk $net $x $trunk_width
         } else {
             cmfb_trunk $net $x $trunk_width $height
-            lappend stubs [list $port [cmfb_snap [expr {$x0 + $x}]] [cmfb_snap [expr {$y0 + $height}]] $trunk_width]
+            lappend stubs [list $port [ota_snap [expr {$x0 + $x}]] [ota_snap [expr {$y0 + $height}]] $trunk_width]
         }
     }
 
@@ -1288,18 +1282,14 @@ proc draw_cmfb {x0 y0} {
     cmfb_paint nwell [expr {$left - 0.5}] $cmfb_nwell [expr {$right + 0.5}] $nwell_top
 
     select clear
-    box values [cmfb_um $x0] [cmfb_um $y0] [cmfb_um $x0] [cmfb_um $y0]
-    set bbox [list [cmfb_snap $x0] [cmfb_snap $y0] [cmfb_snap [expr {$x0 + $width}]] [cmfb_snap [expr {$y0 + $height}]]]
+    box values [ota_um $x0] [ota_um $y0] [ota_um $x0] [ota_um $y0]
+    set bbox [list [ota_snap $x0] [ota_snap $y0] [ota_snap [expr {$x0 + $width}]] [ota_snap [expr {$y0 + $height}]]]
     return [dict create bbox $bbox stubs $stubs]
 }
 
 # TOP CELL
 # Regions: buffers above a Metal3 channel, the CMFB and the array below it. Every region brings
 # its channel nets to the channel edge as Metal2 stubs, and the channel joins them on Metal3.
-
-proc ota_um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
 
 proc ota_rect {layer x1 y1 x2 y2} {
     box [ota_um [expr {min($x1, $x2)}]] [ota_um [expr {min($y1, $y2)}]] \
@@ -1354,10 +1344,7 @@ foreach stub $stubs {
 foreach net {vdd vss ibias en enb} {
     set ytrack [lindex $tracks [expr {[lsearch -exact $tracks $net] + 1}]]
     box [ota_um [expr {$left + 1.0}]] [ota_um $ytrack] [ota_um [expr {$left + 1.0}]] [ota_um $ytrack]
-    label $net c m3
-    select area label
-    port make
-    select clear
+    ota_port $net m3
 }
 
 select top cell

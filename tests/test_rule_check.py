@@ -3,6 +3,7 @@ import os
 import pathlib
 import shutil
 import subprocess
+import sys
 import tempfile
 import unittest
 
@@ -42,7 +43,7 @@ layout.write(spec["path"])
 
 
 def klayout_python():
-    for candidate in (os.environ.get("PYTHON_EXE"), "/opt/eda/bin/python3"):
+    for candidate in (os.environ.get("PYTHON_EXE"), "/opt/eda/bin/python3", sys.executable):
         if candidate and shutil.which(candidate) and subprocess.run(
                 [candidate, "-c", "import klayout.db"], capture_output=True).returncode == 0:
             return candidate
