@@ -144,13 +144,17 @@ row says otherwise.
        within 10 us of en starting to fall.
      - breaks a row
      - Every diode-held gate of the OTA is held at its off rail by a switch from en or enb
-       (cenota_ota gains en and enb). ENABLE_FIX_PLACEHOLDER
-     - ENABLE_RUN_PLACEHOLDER
+       (cenota_ota gains en and enb). The enable and power benches give each en edge as 21 breakpoints 0.5 us apart and use the sparse solver, because ngspice failed to converge on a step across the point where the holds take over, and KLU stalls once they are on (doc/notes/disabled-state.md).
+     - Bench enable (signoff sim): every node back within 20 mV of vcm 0.092 ms (tt), 0.099 ms (ss) and
+       0.083 ms (ff) after en rises. Bench power: 10.5 nA (tt), 9.5 nA (ss) and 14.8 nA (ff) with en
+       low, 2 ms to 12 ms after the edge, against the project's 100 nA.
    * - 3-C
      - The start-up transient at ss stopped with "timestep too small, trouble with node vdd" at
        43.6 us (commit c3ed810, schematic).
      - breaks a row
-     - STARTUP_FIX_PLACEHOLDER
+     - The floating inner nodes of the open b0 and b1 branches fell 1.4 V while their units turned
+       on, with nothing but junctions on them. The drawn OTA puts 11 fF to 13 fF of wiring there,
+       and every ladder bench simulates its extraction (doc/notes/startup-ss.md).
      - Bench startup at ss: 0.346 ms (signoff sim, extracted OTA), and 0.326 ms to 0.346 ms at the
        four crossings, 1.22 ms and 1.24 ms with a 1 ms ramp at ff and ss (doc/crossings.md).
    * - 3-D
@@ -177,14 +181,16 @@ row says otherwise.
      - breaks a row
      - vbn is held at vss and vbp at vdd with the other nodes, and so are the b2 mirror, the CMFB
        mirrors and clamps and the output stage's cascode bias.
-     - IDD_OFF_PLACEHOLDER
+     - Bench power with en low at tt, ss and ff, 2 ms to 12 ms after en falls, from the transient:
+       at most 14.8 nA (ff).
    * - 3-2
      - The enable row as first written asked for the tone within 1% after 5 ms, which the slowest
        Butterworth pole cannot give.
      - breaks a row
      - The enable rows ask for every node common mode within 20 mV of vcm within 5 ms, and the
        tone's amplitude within 1% 20 ms after en rises.
-     - ENABLE_ROWS_PLACEHOLDER
+     - Bench enable at tt, ss, ff and the four crossings (project rows enable_settle and
+       enable_amplitude): at most 0.099 ms and 0.0003%.
    * - 3-3
      - A bisection of three or four AC analyses, a common-mode op and the measurement make five to
        seven operating points a run.

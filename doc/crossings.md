@@ -3,10 +3,11 @@
 CENOTA is signed off at three locked corners: tt (3.3 V, 27 C), ss (3.0 V, 0 C, wcs passives) and
 ff (3.6 V, 70 C, bcs passives). The ranges of 3.0 V to 3.6 V and 0 C to 70 C also allow corners
 that none of these reaches: slow transistors cold, fast transistors hot at the low supply, and
-passives skewed against the transistors. We ran every block testbench and the ladder's start-up
-and common-mode loop benches once at each of these crossings, outside CI, with the configuration
-benches/crossings.toml. Every figure below comes from runs on the circuit of commit 0fb43aa (the
-drawn OTA of commit 9314f91 and its extraction).
+passives skewed against the transistors. We ran every block testbench and the ladder's start-up,
+enable and common-mode loop benches once at each of these crossings, outside CI, with the
+configuration benches/crossings.toml. Every figure below comes from runs on the circuit of commit
+0fb43aa (the drawn OTA of commit 9314f91 and its extraction), unless its table names a later
+commit with the same circuit.
 
 ## Corners
 
@@ -112,8 +113,8 @@ No figure of cmfb_tb has a budget, so none is judged.
 
 The start-up bench settles at every crossing, in 0.33 ms to 0.35 ms with the 10 us ramp and in
 1.22 ms to 1.24 ms (0.22 ms to 0.24 ms after the ramp ends) with the 1 ms ramp. Each run took
-under two minutes on one core. At ss, where signoff/pending lists the start-up transient as
-stopping with "timestep too small", it settles here on the extracted OTA.
+under two minutes on one core. On the schematic of the earlier ladder the start-up at ss had
+stopped with "timestep too small" (doc/notes/startup-ss.md); on the extracted OTA it settles.
 
 | Run | Netlist | Corner | Ramp | settle_ms | worst_end_cm_mv | Wall time | Verdict |
 |---|---|---|---|---|---|---|---|
