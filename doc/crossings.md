@@ -145,6 +145,17 @@ and gave 153 deg and 108.7 deg elsewhere: the sense inputs of four OTAs load nod
 as its own 1 pF of common-mode capacitance, which set a floor near 0 dB under the measured gain.
 The bench now measures the loop with both injections.
 
+The enable bench holds en low for 2 ms during a 50 Hz tone of 100 mVpp at code 3. These runs were
+made on commit d706312, whose circuit and extraction equal those of the runs above.
+
+| Run | Netlist | Corner | settle_ms | amplitude_change_pct | disabled_cm_mv | Verdict |
+|---|---|---|---|---|---|---|
+| limit | | | at most 5 | at most 1 | | |
+| `signoff sim benches/crossings.toml enable --corner ss_cold` | extracted OTA, schematic bias | ss_cold | 0.0993 | 0.000093 | 43.1 | both met |
+| `signoff sim benches/crossings.toml enable --corner ff_hot_low` | extracted OTA, schematic bias | ff_hot_low | 0.0826 | 0.00012 | 50.7 | both met |
+| `signoff sim benches/crossings.toml enable --corner ss_bcs` | extracted OTA, schematic bias | ss_bcs | 0.0972 | 0.00027 | 48.8 | both met |
+| `signoff sim benches/crossings.toml enable --corner ff_wcs` | extracted OTA, schematic bias | ff_wcs | 0.0870 | 0.00017 | 47.2 | both met |
+
 ## Misses and runs without a figure
 
 **Buffer headroom at ff and 70 C.** buffer_tb gives 148.4 mV at ff_hot_low against the 200 mV
