@@ -3,6 +3,9 @@
 .include fixture.spice
 vsup vsupply 0 dc {vdd} sin({vdd} 5m 100)
 
+* KLU needs tens of iterations a point while the overload holds devices off; the sparse solver does not
+.options sparse
+
 .control
 set num_threads=1
 let vs = @vsup[dc]

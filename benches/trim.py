@@ -202,8 +202,9 @@ def compose(kind, environment, folder):
         f"* CENOTA {kind} after trim",
         f".include {header}",
         f".include {netlist}",
-        # KLU breaks .noise, so that run goes back to the sparse solver
-        ".options sparse" if kind == "noise" else "",
+        # KLU breaks .noise, and in a long transient it needs tens of iterations a point, so those
+        # runs go back to the sparse solver
+        ".options sparse" if kind in ("noise", "distortion") else "",
         top_level(ROOT / "spice" / "cenota.spice"),
         top_level(ROOT / "benches" / "fixture.spice"),
         f"vsup vsupply 0 dc {vdd} ac 0 sin({vdd} 5m 100)",

@@ -207,3 +207,19 @@ row says otherwise.
      - One ladder operating point at tt: 14.6 s on the schematic, 231 s on the netlist with one
        device per finger (which also lands at 0.25 V instead of vcm), 15.9 s with the fingers
        merged. Every ladder bench of the CI run simulates the merged netlist.
+
+The drawn OTA covers 99,729 um2 (signoff's figure cenota_ota.area_um2), 1.42 times the plan's
+0.07 mm2: the four 100-finger arrays of M5 and M6 with their dummies and tap rows take about
+56,000 um2 of the buffer region alone, and the three regions are joined through a 26 um channel.
+The matching the layout gives each ratio:
+
+- The output copies (1/100) and the class-AB diodes (the Isb multiple) are fingers of the same
+  4/10 um geometry inside the M5 and M6 arrays of their buffer, beside the array's centre row,
+  with a dummy at each row end.
+- Every triode unit is one 0.3/84 um finger; the replica's three units sit at the centre of one
+  column and the halves A and B alternate outwards from it, so the b0 and b1 branches have common
+  centroids with the base.
+- The CMFB's four input devices form a common-centroid quad, and its output copies alternate
+  finger by finger.
+- In the extracted netlist bufp and bufn carry 628.7 fF and 616.5 fF (1.9% apart), outp and outn
+  19.09 fF each, and the gate nodes of the two buffers match within 0.01%.

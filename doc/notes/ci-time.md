@@ -27,3 +27,12 @@ gmin stepping.
 
 A trimmed run now holds at most five ladder operating points (six for psrr), which the stand-in
 ladder test counts, and the sweep holds eight instead of sixteen.
+
+## Transients
+
+The first whole CI run on the drawn OTA spent about 20 minutes of one core on each distortion
+transient and more than 15 minutes on each recovery transient, against 3.7 minutes and 1.5
+minutes with the sparse solver: in these transients KLU needed tens of Newton iterations a point
+wherever a part of the circuit is cut off (the overload, the disabled state), as in the enable
+bench (doc/notes/disabled-state.md). The distortion, recovery, enable and power transients and the
+noise analysis run with the sparse solver; the operating points and AC analyses keep KLU.
