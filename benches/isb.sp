@@ -4,6 +4,15 @@
 vsup vsupply 0 dc {vdd}
 .param code=3
 
+* M5 REPLICA
+* The extracted OTA keeps no device names to probe, so Isb is read from a copy of M5 of buffer P
+* whose gate, source and drain follow M5's own through ideal followers.
+egate5 gate5 0 xota.gpp 0 1
+esource5 source5 0 vdd 0 1
+edrain5 drain5 0 xota.bufp 0 1
+vm5 source5 source5m 0
+xm5copy drain5 gate5 source5m source5 sg13_hv_pmos w=400u l=10u ng=100 m=1
+
 .control
 set num_threads=1
 
@@ -26,7 +35,7 @@ while k < 3
   alter vcode0 dc = $&bit
   alter vcode1 dc = $&bit
   op
-  let isb[k] = abs(@n.xota.xbufp.xm5.nsg13_hv_pmos[ids])
+  let isb[k] = abs(i(vm5))
   let idd[k] = -i(vsup)
   let k = k + 1
 end
