@@ -39,47 +39,62 @@ iref, en ---> cenota_bias ---> ibias0..11, one per OTA        code[2:0], vcm ---
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/cenota.toml` of the CI run on a
-clean clone of commit c9a456c, on the schematic netlists (xschem leaves, hand-written OTA and ladder),
-at the three corners tt (3.3 V, 27 C), ss (3.0 V, 0 C, wcs passives) and ff (3.6 V, 70 C, bcs
-passives). The trimmed rows run at 0 C and 70 C with 3.0 V and 3.6 V on every corner's process,
-after the code is chosen at 27 C and 3.3 V, and the mismatch rows use ten fixed seeds. Nothing here comes from a layout or a model. That run took
-71 minutes on 8 cores (4238 s), against the 30 minutes the project aims at, and ended in SIGNOFF
-FAIL, because the start-up row at ss and the en-low current at ff were not yet on the pending
-list. With both listed, a second whole CI run on a clean clone of commit 5c7a4b4 ended in SIGNOFF
-OPEN in 64 minutes (3819 s) with the same figures. Nothing on the pending list is signed off.
+The figures below come from the whole CI run (`bash .ci/run` with an empty HOME) on a clean clone
+of commit b9e1ba0, with a copy of the locked limits beside it. It took 17.8 minutes on 8 cores
+(1067 s), against the 30 minutes the project aims at, and ended in SIGNOFF PASS for
+signoff/cenota_ota.toml and SIGNOFF OPEN for signoff/cenota.toml, whose only failing item is the
+model row on the pending list. The project's tests gave 80 passed, 0 failed, the rule check passed,
+and both planted faults were caught. Nothing on the pending list is signed off.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| -3 dB cutoff after trim | 200 Hz to 300 Hz | 216.7 Hz to 278.5 Hz | tt 70 C 3.0 V, ss 0 C 3.6 V | met |
-| attenuation at 1 kHz | at least 45 dB | 56.8 dB | ss 0 C 3.6 V | met |
-| passband gain at 10 Hz | -1 dB to 1 dB | -0.013 dB | ff 70 C 3.6 V | met |
-| code span (code 7 over code 0) | 2.0 to 2.45 | 2.216 | tt | met |
-| largest code step | at most 18% | 13.5% | tt | met |
-| smallest code step | at least 5% | 10.6% | tt | met |
-| HD3, 100 mVpp at 50 Hz | at least 40 dB (50 dB stretch at tt) | 60.6 dB | tt | met |
-| input-referred noise, 0.5 Hz to 250 Hz | at most 300 uVrms | 102 uVrms | ff | met |
-| differential PSRR at 100 Hz, ten samples | at least 40 dB (60 dB stretch at tt) | 65.8 dB (68.3 dB at tt) | ff sample 4 | met |
-| untrimmed output offset, ten samples | reported | 24.6 mV | | measured |
-| CMFB loop phase margin, every code | at least 55 deg | 106.3 deg | ss code 4 | met |
-| buffer peaking, codes 0 and 7 | at most 1 dB | 0 dB | | met |
-| start-up to 20 mV of vcm | at most 5 ms | 0.30 ms at tt and ff | ss | not measured at ss, pending |
-| power, code 3 | at most 80 uW | 66.1 uW | tt | met |
-| recovery after 1 ms at vss | at most 5 ms | 0.13 ms | ss | met (project row) |
-| supply current with en low | at most 100 nA | 152 nA | ff | missed (project row), pending |
-| buffer standby current over 3.0 V to 3.6 V | at most 20% | 2.1% | ss | met (project row) |
-| supply injection of one OTA, ten samples | at most 70 pA/V | 10.4 pA/V | ff sample 10 | met (project row) |
-| node common modes before each measurement | at most 20 mV | 16.5 mV | ss psrr sample 5 | met (project rows) |
-| model cutoff against transistors | at most 5% | | | model not built, pending |
+Every OTA instance of every ladder bench simulates the drawn OTA as extracted (capacitance only,
+parallel fingers merged by layout/merge_fingers.py); the bias block, the capacitor banks and the
+ladder top are schematic. signoff therefore reports the ladder rows as "on the schematic", and the
+table marks them "extracted OTA". The corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, wcs passives)
+and ff (3.6 V, 70 C, bcs passives); the trimmed rows run at 0 C and 70 C with 3.0 V and 3.6 V on
+every corner's process after the code is chosen at 27 C and 3.3 V, and the mismatch rows use ten
+fixed seeds at each corner. No figure comes from a model.
 
-At tt the eight codes give 167.7, 190.3, 212.6, 235.1, 264.3, 300.0, 335.6 and 371.6 Hz, and the
-trim search picks code 3 at tt, 5 at ss and 2 at ff. The planted fault (the b1 branch drawn with
-the b0 branch's two unit fingers) was caught by the faults check of that run.
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| -3 dB cutoff after trim | 200 Hz to 300 Hz | 223.5 Hz to 278.4 Hz | ff 70 C 3.0 V, tt 0 C 3.6 V | extracted OTA | met |
+| attenuation at 1 kHz | at least 45 dB | 57.3 dB | tt 0 C 3.6 V | extracted OTA | met |
+| passband gain at 10 Hz | -1 dB to 1 dB | -0.013 dB | ff 70 C 3.6 V | extracted OTA | met |
+| code span (code 7 over code 0) | 2.0 to 2.45 | 2.219 | tt | extracted OTA | met |
+| largest code step | at most 18% | 13.4% | tt | extracted OTA | met |
+| smallest code step | at least 5% | 10.6% | tt | extracted OTA | met |
+| HD3, 100 mVpp at 50 Hz | at least 40 dB (50 dB stretch at tt) | 60.9 dB (68.1 dB at tt) | ff | extracted OTA | met |
+| input-referred noise, 0.5 Hz to 250 Hz | at most 300 uVrms | 102.3 uVrms | ff | extracted OTA | met |
+| differential PSRR at 100 Hz, ten samples | at least 40 dB (60 dB stretch at tt) | 67.4 dB (69.9 dB at tt) | ff sample 10 | extracted OTA | met |
+| untrimmed output offset, ten samples a corner | reported | 1.6 mV to 11.7 mV | | extracted OTA | measured |
+| CMFB loop phase margin, every code | at least 55 deg | 81.8 deg | ff code 3 | extracted OTA | met |
+| buffer peaking, codes 0 and 7 | at most 1 dB | 0.008 dB | ss code 0 | extracted OTA | met |
+| start-up to 20 mV of vcm | at most 5 ms | 0.346 ms | ss | extracted OTA | met |
+| power, code 3 | at most 80 uW | 66.1 uW | tt | extracted OTA | met |
+| model cutoff against transistors | at most 5% | | | | model not built, pending |
+| OTA gm at code 7 over code 0 (cenota_ota) | 2.0 to 2.45 | 2.187 to 2.204 | ff | extracted OTA | met |
+| recovery after 1 ms at vss | at most 5 ms | 0.142 ms | ss | extracted OTA | met (project row) |
+| en low for 2 ms, node common modes back | at most 5 ms | 0.099 ms | ss | extracted OTA | met (project row) |
+| en low for 2 ms, tone amplitude 20 ms later | at most 1% | 0.0003% | ff | extracted OTA | met (project row) |
+| supply current with en low | at most 100 nA | 14.8 nA | ff | extracted OTA | met (project row) |
+| buffer standby current over 3.0 V to 3.6 V | at most 20% | 2.1% | ss | extracted OTA | met (project row) |
+| supply injection of one OTA, ten samples | at most 70 pA/V | 11.5 pA/V | ff sample 6 | extracted OTA | met (project row) |
+| node common modes before each measurement | at most 20 mV | 14.5 mV | ss psrr sample 10 | extracted OTA | met (project rows) |
 
-The open items are in signoff/pending. The start-up transient at ss stops with "timestep too
-small" 44 us after the start, just after the supply ramp, so that row has no figure there. The disabled ladder leaks 152 nA
-at ff and 70 C, over the project's own 100 nA row. Every ladder operating point needs gmin
-stepping, which is why the CI run is more than twice its 30-minute aim.
+At tt the eight codes give 166.8, 189.1, 211.5, 233.9, 263.2, 298.6, 334.3 and 370.2 Hz, and the
+trim search picks code 4 at tt, 5 at ss and 2 at ff. The planted circuit fault (the b1 branch
+drawn with the b0 branch's two unit fingers, in the schematic and the layout) was caught by
+code_step_min, and the planted layout fault (the gate of the b1 switch on the b0 track) by LVS.
+
+The drawn OTA (signoff/cenota_ota.toml) has no DRC violation in the kit's deck, matches its
+schematic in LVS (129 devices, 15 ports) and covers 99,729 um2, 1.42 times the plan's 0.07 mm2.
+The project's rule check (layout/rule_check.py) puts every N+ area within 12.95 um of a substrate
+tie (LU.b, at most 20 um), with 0.030 um of margin on the wide Metal1 spacing and 0.210 um on
+Metal2. The crossing runs outside CI are in doc/crossings.md, and the design review in
+doc/design_review.rst.
+
+The open items are in signoff/pending: the model, its row and fault, and the datasheet, which come
+next; the buffer's headroom at ff and 70 C in the crossing runs (148 mV against the plan's 200 mV,
+the device still in saturation); and the drawn area over the plan's budget.
 
 ## Ports
 
@@ -165,10 +180,15 @@ means signed off; `SIGNOFF OPEN` means that every failing item is on the pending
 
 ## Simulation notes
 
-- Every simulation runs with `rshunt=1e12` (1 Tohm from every node to ground) and the KLU solver,
-  because the ladder's operating point does not converge without them. The shunts are 400 times
-  the 2.5 Gohm node resistance the integrators need, and they pull each node's common mode by
-  about 3 mV. The noise bench goes back to the sparse solver, because KLU breaks .noise.
+- Every simulation runs with `rshunt=1e12` (1 Tohm from every node to ground), and the operating
+  points and AC analyses with the KLU solver, because the ladder's operating point does not
+  converge without them. The shunts are 400 times the 2.5 Gohm node resistance the integrators
+  need, and they pull each node's common mode by about 3 mV. The noise analysis and the
+  distortion, recovery, enable and power transients go back to the sparse solver, because KLU
+  breaks .noise and needs tens of iterations a point in a transient wherever part of the circuit
+  is cut off (doc/notes/ci-time.md).
+- Each measuring analysis keeps its operating point (`option keepopinfo`), and the common-mode
+  check before it reads that point, so no separate `op` is run.
 - Benches drive the input through the preamplifier's 10 kohm and 10 pF per side, feed vdd through
   10 ohm with 10 mVpp of 100 Hz ripple in transients, feed vcm through 10 kohm and iref from a
   source with 100 Mohm in parallel, and load the outputs with 0.5 pF per side.
