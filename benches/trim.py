@@ -97,27 +97,27 @@ alter vcode2 dc = $&bit2
 # read from the operating point of the measurement's own analysis (keepopinfo), or from the
 # first point of a transient, which is its operating point
 COMMON_MODE = """
-let vref = {at}v(vcm){index}
-let cmworst = abs(({at}v(outp){index} + {at}v(outn){index})/2 - vref)
-let cmnode = abs(({at}v(xdut.v1p){index} + {at}v(xdut.v1n){index})/2 - vref)
+let vref = v(vcm){index}
+let cmworst = abs((v(outp){index} + v(outn){index})/2 - vref)
+let cmnode = abs((v(xdut.v1p){index} + v(xdut.v1n){index})/2 - vref)
 if cmnode > cmworst
   let cmworst = cmnode
 end
-let cmnode = abs(({at}v(xdut.v2p){index} + {at}v(xdut.v2n){index})/2 - vref)
+let cmnode = abs((v(xdut.v2p){index} + v(xdut.v2n){index})/2 - vref)
 if cmnode > cmworst
   let cmworst = cmnode
 end
-let cmnode = abs(({at}v(xdut.v3p){index} + {at}v(xdut.v3n){index})/2 - vref)
+let cmnode = abs((v(xdut.v3p){index} + v(xdut.v3n){index})/2 - vref)
 if cmnode > cmworst
   let cmworst = cmnode
 end
-let cmnode = abs(({at}v(xdut.v4p){index} + {at}v(xdut.v4n){index})/2 - vref)
+let cmnode = abs((v(xdut.v4p){index} + v(xdut.v4n){index})/2 - vref)
 if cmnode > cmworst
   let cmworst = cmnode
 end
 let cmmv = 1000*cmworst
 echo "@@ cm_err_mv = $&cmmv"
-let offset = 1000*abs({at}v(outp){index} - {at}v(outn){index})
+let offset = 1000*abs(v(outp){index} - v(outn){index})
 echo "@@ offset_mv = $&offset"
 """
 
@@ -197,7 +197,7 @@ def compose(kind, environment, folder):
     values = dict(dir=folder, trim_vdd=TRIM_VDD, trim_temp=TRIM_TEMP, vdd=vdd, temp=temp,
                   target=TARGET_HZ, conditions=CONDITIONS.strip(), code_bits=CODE.strip())
     index = "[0]" if kind == "distortion" else ""
-    common_mode = COMMON_MODE.format(at="", index=index).strip()
+    common_mode = COMMON_MODE.format(index=index).strip()
     parts = [
         f"* CENOTA {kind} after trim",
         f".include {header}",
