@@ -40,8 +40,9 @@ iref, en ---> cenota_bias ---> ibias0..11, one per OTA        code[2:0], vcm ---
 ## Results
 
 The figures below come from the whole CI run (`bash .ci/run` with an empty HOME) on a clean clone
-of commit b9e1ba0, with a copy of the locked limits beside it. It took 17.8 minutes on 8 cores
-(1067 s), against the 30 minutes the project aims at, and ended in SIGNOFF PASS for
+of commit 09fa997, with a copy of the locked limits beside it. It took 18.8 minutes on 8 cores
+(1130 s), against the 30 minutes the project aims at (an earlier run on commit b9e1ba0 took
+17.8 minutes and gave the same figures), and ended in SIGNOFF PASS for
 signoff/cenota_ota.toml and SIGNOFF OPEN for signoff/cenota.toml, whose only failing item is the
 model row on the pending list. The project's tests gave 80 passed, 0 failed, the rule check passed,
 and both planted faults were caught. Nothing on the pending list is signed off.
@@ -150,7 +151,7 @@ triode array on the right below it. The figure is made by layout/plot_layout.py.
 | layout/merge_fingers.py | merges the parallel fingers of the extracted OTA into devices with ng |
 | layout/rule_check.py | the project's own check of LU.b and the wide-metal spacing rules |
 | layout/plot_layout.py | the layout figure |
-| benches/ | signoff benches (plain ngspice decks), the trim-search command bench and the enable tone measurement |
+| benches/ | signoff benches (plain ngspice decks), the trim-search command bench, the enable tone measurement and the configuration of the crossing runs (crossings.toml) |
 | benches/blocks/ | one short testbench per leaf |
 | benches/review/ | the runs that close the design review findings, with their configuration |
 | signoff/ | the sign-off configurations (the ladder, and the drawn OTA alone), the locked limits and the pending list |
