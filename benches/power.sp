@@ -31,23 +31,13 @@ tran 10u 24m
 * COMMON MODE AT THE OPERATING POINT
 * the first point of the transient is its operating point
 let vref = v(vcm)[0]
-let cmworst = abs((v(outp)[0] + v(outn)[0])/2 - vref)
-let cmnode = abs((v(xdut.v1p)[0] + v(xdut.v1n)[0])/2 - vref)
-if cmnode > cmworst
-  let cmworst = cmnode
-end
-let cmnode = abs((v(xdut.v2p)[0] + v(xdut.v2n)[0])/2 - vref)
-if cmnode > cmworst
-  let cmworst = cmnode
-end
-let cmnode = abs((v(xdut.v3p)[0] + v(xdut.v3n)[0])/2 - vref)
-if cmnode > cmworst
-  let cmworst = cmnode
-end
-let cmnode = abs((v(xdut.v4p)[0] + v(xdut.v4n)[0])/2 - vref)
-if cmnode > cmworst
-  let cmworst = cmnode
-end
+let errors = vector(5)
+let errors[0] = abs((v(xdut.v1p)[0] + v(xdut.v1n)[0])/2 - vref)
+let errors[1] = abs((v(xdut.v2p)[0] + v(xdut.v2n)[0])/2 - vref)
+let errors[2] = abs((v(xdut.v3p)[0] + v(xdut.v3n)[0])/2 - vref)
+let errors[3] = abs((v(xdut.v4p)[0] + v(xdut.v4n)[0])/2 - vref)
+let errors[4] = abs((v(outp)[0] + v(outn)[0])/2 - vref)
+let cmworst = vecmax(errors)
 let cmmv = 1000*cmworst
 echo "cm_err_mv = $&cmmv"
 
