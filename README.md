@@ -40,9 +40,9 @@ iref, en ---> cenota_bias ---> ibias0..11, one per OTA        code[2:0], vcm ---
 ## Results
 
 The figures below come from the whole CI run (`bash .ci/run` with an empty HOME) on a clean clone
-of commit 09fa997, with a copy of the locked limits beside it. It took 18.8 minutes on 8 cores
-(1130 s), against the 30 minutes the project aims at (an earlier run on commit b9e1ba0 took
-17.8 minutes and gave the same figures), and ended in SIGNOFF PASS for
+of commit 0fed56d, with a copy of the locked limits beside it. It took 16.7 minutes on 8 cores
+(1003 s), against the 30 minutes the project aims at (earlier runs on commits b9e1ba0 and 09fa997
+took 17.8 and 18.8 minutes and gave the same figures), and ended in SIGNOFF PASS for
 signoff/cenota_ota.toml and SIGNOFF OPEN for signoff/cenota.toml, whose only failing item is the
 model row on the pending list. The project's tests gave 80 passed, 0 failed, the rule check passed,
 and both planted faults were caught. Nothing on the pending list is signed off.
