@@ -9,7 +9,7 @@ LEAVES := cenota_buffer cenota_array cenota_outstage cenota_cmfb cenota_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BLOCKS := buffer outstage array cmfb bias
 
-.PHONY: all netlists layout extracted rules figures sweep blocks crossings review unit signoff test clean
+.PHONY: all netlists layout extracted rules figures datasheet-figures datasheet-table sweep blocks crossings review model model-tb model-records unit signoff test clean
 
 all: netlists sweep
 
@@ -44,6 +44,17 @@ rules: build/layout/cenota_ota.gds
 # the committed layout figure
 figures: build/layout/cenota_ota.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/cenota_ota.gds doc/figures/cenota_ota_layout.png
+
+# datasheet curves and characteristics from the sign-off runs under SIGNOFF_TREE
+SIGNOFF_TREE ?= build/signoff
+CORNERS ?= tt,ss,ff
+datasheet-figures:
+	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --user --quiet matplotlib
+	python3 doc/plots.py $(SIGNOFF_TREE) --corners $(CORNERS)
+
+datasheet-table:
+	python3 doc/characteristics.py --run signoff/cenota.toml=$(SIGNOFF_TREE)/cenota \
+	  --run signoff/cenota_ota.toml=$(SIGNOFF_TREE)/cenota_ota
 
 # typical code sweep, eight cutoffs
 sweep: netlists
@@ -81,6 +92,46 @@ review: netlists extracted
 	  echo "== $$deck"; grep -E '^[a-z][a-z0-9_]* = |^  |^state' build/review/$$deck.log; \
 	done
 	signoff sim benches/review/review.toml dr2_from_vdd
+
+# MODEL
+# The model bench runs the transistor simulations, writes the parameters and runs the model's
+# testbench; signoff empties its run folder each time, so what a record needs is copied out.
+MODEL_RUN := build/signoff/cenota.sim.model/spec/model
+MODEL_SOURCES := model/cenota_measure.sv model/cenota.sv model/cenota_tb.sv
+MODEL_CORNERS := tt ss ff
+
+define model_bench
+signoff sim signoff/cenota.toml model --corner $$corner || exit 1; \
+mkdir -p build/model/$$corner; \
+cp $(MODEL_RUN)/$$corner/cenota_params.sv $(MODEL_RUN)/$$corner/model_tb.log \
+  $(MODEL_RUN)/$$corner/model_spectrum.dat build/model/$$corner/ || exit 1; \
+cp $(MODEL_RUN)/$$corner/command.log build/model/$$corner/bench.log || exit 1
+endef
+
+# the model's testbench at tt on parameters from the transistors at tt
+model: netlists extracted
+	@corner=tt; $(model_bench); cat build/model/tt/model_tb.log
+
+# the testbench alone on a parameter file, by default the last one from `make model`
+MODEL_PARAMS ?= build/model/tt/cenota_params.sv
+MODEL_CODE ?= 4
+model-tb:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/cenota_tb.vvp $(MODEL_PARAMS) $(MODEL_SOURCES)
+	@vvp -n build/model/cenota_tb.vvp +code=$(MODEL_CODE) > build/model/cenota_tb.log; \
+	  status=$$?; cat build/model/cenota_tb.log; exit $$status
+
+# every corner, with HD3 and IM3 against drive, into doc/model-results.md; outside CI
+model-records: netlists extracted
+	@for corner in $(MODEL_CORNERS); do \
+	  $(model_bench); \
+	  iverilog -g2012 -o build/model/$$corner/cenota_tb.vvp build/model/$$corner/cenota_params.sv \
+	    $(MODEL_SOURCES) || exit 1; \
+	  code=$$(sed -n 's/^tone_code = //p' build/model/$$corner/bench.log); \
+	  vvp -n build/model/$$corner/cenota_tb.vvp +code=$$code +records \
+	    > build/model/$$corner/records.log || exit 1; \
+	done
+	python3 doc/model_results.py build/model doc/model-results.md
 
 unit:
 	python3 tests/run.py

@@ -69,6 +69,9 @@ meas ac p1 find t1ph at=$&f1
 meas ac p5 find t5ph at=$&f5
 meas ac dc1 find t1db at=1
 meas ac dc5 find t5db at=1
+set wr_singlescale
+set wr_vecnames
+wrdata loopgain.dat t1db t1ph t5db t5ph
 let pm1 = 180 + p1
 let pm5 = 180 + p5
 let pm = pm1

@@ -135,3 +135,162 @@ def hd3_db(times, values, fundamental, start, periods):
     if third <= 0:
         raise MeasureError("third harmonic is exactly zero, record is not a simulation")
     return 20 * math.log10(first / third)
+
+
+# MODEL PARAMETERS AND AGREEMENT
+
+def read_columns(path, columns):
+    """Rows of a whitespace table with exactly the given number of numeric columns.
+
+    Lines that start with # are comments.
+    """
+    rows = []
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    with handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            if len(fields) != columns:
+                raise MeasureError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
+            try:
+                row = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+            if not all(math.isfinite(value) for value in row):
+                raise MeasureError(f"{path}:{number}: not finite: {line.strip()!r}")
+            rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return rows
+
+
+def cutoff_hz(frequencies, gains_db, reference_hz=10.0):
+    """First frequency above the reference where the gain falls 3 dB below its value there.
+
+    Both the reference gain and the crossing are interpolated linearly in log frequency.
+    """
+    if len(frequencies) != len(gains_db) or len(frequencies) < 3:
+        raise MeasureError("a response needs three or more points with one gain each")
+    if any(not (f > 0 and math.isfinite(f)) for f in frequencies):
+        raise MeasureError("frequencies must be positive and finite")
+    if any(not math.isfinite(g) for g in gains_db):
+        raise MeasureError("gains must be finite")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies must rise")
+    if not frequencies[0] <= reference_hz < frequencies[-1]:
+        raise MeasureError(f"the response does not cover the reference {reference_hz:g} Hz")
+
+    def between(index, x):
+        x0, x1 = math.log(frequencies[index]), math.log(frequencies[index + 1])
+        return (x - x0) / (x1 - x0)
+
+    index = max(i for i in range(len(frequencies) - 1) if frequencies[i] <= reference_hz)
+    share = between(index, math.log(reference_hz))
+    reference = gains_db[index] + share * (gains_db[index + 1] - gains_db[index])
+    level = reference - 3.0
+
+    for i in range(index, len(frequencies) - 1):
+        upper, lower = gains_db[i], gains_db[i + 1]
+        if frequencies[i + 1] <= reference_hz or not (upper > level >= lower):
+            continue
+        x0, x1 = math.log(frequencies[i]), math.log(frequencies[i + 1])
+        return math.exp(x0 + (x1 - x0) * (upper - level) / (upper - lower))
+    raise MeasureError("the gain never falls 3 dB below its reference")
+
+
+def cubic_fit(x, y):
+    """Least-squares c0 + c1 x + c2 x^2 + c3 x^3."""
+    if len(x) != len(y) or len(x) < 6:
+        raise MeasureError("a cubic fit needs six or more points with one value each")
+    if any(not (math.isfinite(a) and math.isfinite(b)) for a, b in zip(x, y)):
+        raise MeasureError("fit points must be finite")
+    if len({round(a, 12) for a in x}) < 4:
+        raise MeasureError("a cubic fit needs four or more distinct abscissae")
+
+    # normal equations, solved by Gaussian elimination with partial pivoting
+    scale = max(abs(a) for a in x)
+    u = [a / scale for a in x]
+    matrix = [[sum(t ** (i + j) for t in u) for j in range(4)] for i in range(4)]
+    vector = [sum(b * t ** i for t, b in zip(u, y)) for i in range(4)]
+    for column in range(4):
+        pivot = max(range(column, 4), key=lambda row: abs(matrix[row][column]))
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        vector[column], vector[pivot] = vector[pivot], vector[column]
+        for row in range(column + 1, 4):
+            factor = matrix[row][column] / matrix[column][column]
+            for k in range(column, 4):
+                matrix[row][k] -= factor * matrix[column][k]
+            vector[row] -= factor * vector[column]
+    coefficients = [0.0] * 4
+    for row in reversed(range(4)):
+        rest = sum(matrix[row][k] * coefficients[k] for k in range(row + 1, 4))
+        coefficients[row] = (vector[row] - rest) / matrix[row][row]
+    return [c / scale ** i for i, c in enumerate(coefficients)]
+
+
+def transconductance(volts, currents):
+    """Gm and a3 of i = Gm (v - a3 v^3), from a cubic fit that also takes the offset and v^2."""
+    _, linear, _, cubic = cubic_fit(volts, currents)
+    if linear == 0:
+        raise MeasureError("no linear term in the transfer")
+    return linear, -cubic / linear
+
+
+def admittance(frequency, current, voltage):
+    """Conductance and capacitance of i = (G + j w C) v, from one complex AC point."""
+    if not (frequency > 0 and math.isfinite(frequency)):
+        raise MeasureError(f"frequency must be positive and finite: {frequency}")
+    if voltage == 0 or not (math.isfinite(abs(current)) and math.isfinite(abs(voltage))):
+        raise MeasureError("an admittance needs a finite current and a finite non-zero voltage")
+    value = current / voltage
+    return value.real, value.imag / (2 * math.pi * frequency)
+
+
+def step_gain_db(times, response, frequencies, step, settle=1e-3):
+    """Gain at each frequency from a step response, |sum dy e^(-j w t)| / step, in dB.
+
+    The step is applied at the first sample time, from zero. The response must have settled:
+    its last tenth may move by no more than settle times its final value, so that the sum
+    stands for the whole impulse response.
+    """
+    if len(times) != len(response) or len(times) < 16:
+        raise MeasureError("a step response needs 16 or more samples with one value each")
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("the step must be finite and non-zero")
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("step response times must rise")
+    final = response[-1]
+    tail = response[len(response) - max(2, len(response) // 10):]
+    if final == 0 or max(tail) - min(tail) > settle * abs(final):
+        raise MeasureError("the step response has not settled by the end of its record")
+
+    changes = [response[0]] + [b - a for a, b in zip(response, response[1:])]
+    delays = [t - times[0] for t in times]
+    gains = []
+    for frequency in frequencies:
+        omega = 2 * math.pi * frequency
+        real = sum(change * math.cos(omega * t) for change, t in zip(changes, delays))
+        imag = sum(change * math.sin(omega * t) for change, t in zip(changes, delays))
+        magnitude = math.hypot(real, imag) / abs(step)
+        if magnitude <= 0:
+            raise MeasureError(f"no response at {frequency:g} Hz")
+        gains.append(20 * math.log10(magnitude))
+    return gains
+
+
+def worst_ratio_pct(model, reference):
+    """Largest |model / reference - 1| in percent over matching keys, and the key."""
+    if not reference or set(model) != set(reference):
+        raise MeasureError(f"model keys {sorted(model)} and reference keys {sorted(reference)} differ")
+    worst_key, worst = None, -1.0
+    for key in sorted(reference):
+        if not (reference[key] > 0 and math.isfinite(model[key])):
+            raise MeasureError(f"cannot compare {key}: {model[key]} against {reference[key]}")
+        error = 100 * abs(model[key] / reference[key] - 1)
+        if error > worst:
+            worst_key, worst = key, error
+    return worst, worst_key

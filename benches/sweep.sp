@@ -5,6 +5,8 @@ vsup vsupply 0 dc {vdd}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option keepopinfo
 let vsupply = @vsup[dc]
 let fc = vector(8)
@@ -62,6 +64,7 @@ while code < 8
   let fc[code] = fcut
   set codename = "$&code"
   echo "fc{$codename}_hz = $&fcut"
+  wrdata response_code{$codename}.dat gain
   destroy all
   let code = code + 1
 end

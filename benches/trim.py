@@ -138,6 +138,9 @@ if fcut < 0
   quit 1
 end
 let atten = g10 - g1k
+set wr_singlescale
+set wr_vecnames
+wrdata {dir}/response.dat gain
 echo "@@ cutoff_hz = $&fcut"
 echo "@@ gain_db = $&g10"
 echo "@@ atten_db = $&atten"
@@ -146,6 +149,10 @@ echo "@@ atten_db = $&atten"
 noise v(outd) vdrive dec 20 0.5 250
 let total = 1e6*inoise_total
 echo "@@ inoise_uvrms = $&total"
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata {dir}/noise.dat inoise_spectrum
 setplot op1
 {common_mode}
 """,

@@ -30,10 +30,13 @@ def run_trim(kind, gnom, vdd="3.3", temp="27", netlist=None, cells="standin_cell
     return result, figures
 
 
+def newest_run():
+    return max(pathlib.Path(tempfile.gettempdir()).glob("trimtest*"), key=lambda p: p.stat().st_mtime)
+
+
 def analyses(kind):
     """Analyses in the newest run's log; each computes one ladder operating point."""
-    folder = max(pathlib.Path(tempfile.gettempdir()).glob("trimtest*"), key=lambda p: p.stat().st_mtime)
-    return (folder / f"{kind}.log").read_text().count("Doing analysis at TEMP")
+    return (newest_run() / f"{kind}.log").read_text().count("Doing analysis at TEMP")
 
 
 class TrimSearch(unittest.TestCase):
@@ -90,6 +93,20 @@ class TrimSearch(unittest.TestCase):
                 self.assertEqual(result.returncode, 0, result.stderr)
                 self.assertLessEqual(analyses(kind), most)
                 self.assertLess(figures["cm_err_mv"], 20)
+
+    def test_curve_files(self):
+        # the noise analysis stops at the last point of its 20 a decade below 250 Hz
+        for kind, name, columns, first, last in (("trim", "response.dat", ["frequency", "gain"], 1, 10e3),
+                                                  ("noise", "noise.dat", ["frequency", "inoise_spectrum"],
+                                                   0.5, 0.5 * 10 ** (53 / 20))):
+            with self.subTest(kind=kind):
+                result, _ = run_trim(kind, "16.68n")
+                self.assertEqual(result.returncode, 0, result.stderr)
+                lines = [line.split() for line in (newest_run() / name).read_text().splitlines()]
+                self.assertEqual(lines[0], columns)
+                self.assertTrue(all(len(line) == 2 for line in lines[1:]))
+                self.assertAlmostEqual(float(lines[1][0]), first)
+                self.assertAlmostEqual(float(lines[-1][0]), last, delta=1e-6 * last)
 
     def test_missing_environment_fails(self):
         environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}

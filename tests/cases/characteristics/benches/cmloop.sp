@@ -1,0 +1,3 @@
+* stand-in
+.include node_fixture.spice
+.end

@@ -1,0 +1,3 @@
+* stand-in
+.include ota_fixture.spice
+.end

@@ -1,0 +1,3 @@
+* stand-in
+.include fixture.spice
+.end

@@ -1,0 +1,1 @@
+FIXTURE = "fixture.spice"

@@ -157,6 +157,7 @@ triode array on the right below it. The figure is made by layout/plot_layout.py.
 | signoff/ | the sign-off configurations (the ladder, and the drawn OTA alone), the locked limits and the pending list |
 | tests/ | the project's own tests of its measurement code, schematics, extraction merge and rule check; tests/faults/ holds the planted faults |
 | doc/ | the design review table, the crossing runs and the notes on design failures |
+| doc/datasheet.md, doc/plots.py, doc/characteristics.py | the datasheet, the script of its curve figures and the generator of its characteristics table |
 
 ## Running
 
@@ -175,9 +176,16 @@ means signed off; `SIGNOFF OPEN` means that every failing item is on the pending
 | `make blocks` | runs the block testbenches at tt and prints their figures |
 | `make crossings` | runs the block testbenches and the start-up, enable and common-mode loop benches at the crossings of the supply and temperature ranges (outside CI) |
 | `make review` | runs the design review decks (outside CI) |
+| `make datasheet-figures` | draws the datasheet curves into doc/figures/ from the runs under `SIGNOFF_TREE` (build/signoff), at `CORNERS` (tt,ss,ff) |
+| `make datasheet-table` | writes the characteristics table of doc/datasheet.md from the `signoff run` folders of both configurations |
 | `make test` | the CI run: the project's tests, the rule check, `signoff run` on signoff/cenota_ota.toml and signoff/cenota.toml, then the pending list |
 
 `.ci/run` calls `make test` on a clean clone.
+
+The sweep, trim, noise and cmloop benches also write their curves (wrdata text files) into each
+run's folder, which is build/signoff/cenota/spec/BENCH/POINT after `signoff run` and
+build/signoff/cenota.sim.BENCH/spec/BENCH/POINT after `signoff sim`. The figure script takes
+either tree and stops with a message when a curve file is missing.
 
 ## Simulation notes
 

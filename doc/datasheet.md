@@ -1,0 +1,6 @@
+# CENOTA datasheet
+
+## Electrical characteristics
+
+<!-- characteristics begin -->
+<!-- characteristics end -->

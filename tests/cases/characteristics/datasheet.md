@@ -1,0 +1,9 @@
+# Filter
+
+## Electrical characteristics
+
+<!-- characteristics begin -->
+old table
+<!-- characteristics end -->
+
+Text after the table.
