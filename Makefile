@@ -9,7 +9,7 @@ LEAVES := cenota_buffer cenota_array cenota_outstage cenota_cmfb cenota_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BLOCKS := buffer outstage array cmfb bias
 
-.PHONY: all netlists layout extracted rules figures datasheet-figures datasheet-table sweep blocks crossings review model model-tb model-records unit signoff test clean
+.PHONY: all netlists layout extracted rules figures schematic-figures datasheet-figures datasheet-table sweep blocks crossings review model model-tb model-records unit signoff test clean
 
 all: netlists sweep
 
@@ -44,6 +44,14 @@ rules: build/layout/cenota_ota.gds
 # the committed layout figure
 figures: build/layout/cenota_ota.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/cenota_ota.gds doc/figures/cenota_ota_layout.png
+
+# the leaf schematics as figures, in SVG because xschem prints PNG only to an X display
+SCHEMATIC_FIGURES := $(LEAVES:%=doc/figures/%_schematic.svg)
+
+schematic-figures: $(SCHEMATIC_FIGURES)
+
+doc/figures/%_schematic.svg: xschem/%.sch xschem/plot_schematic.py
+	python3 xschem/plot_schematic.py $< $@
 
 # datasheet curves and characteristics from the sign-off runs under SIGNOFF_TREE
 SIGNOFF_TREE ?= build/signoff

@@ -1,24 +1,33 @@
+import os
 import pathlib
 import subprocess
-import sys
 import tempfile
 import unittest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-LEAVES = ["buffer", "outstage", "array", "cmfb", "bias"]
+from tests.record_leaf_devices import LEAVES, ROOT, leaf_lines, read_record
+
+XSCHEMRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
 
 
 class Schematics(unittest.TestCase):
-    def test_generators_reproduce_committed_leaves(self):
+    def test_leaves_netlist_to_the_recorded_devices(self):
+        record = read_record()
+        self.assertEqual(sorted(record), sorted(LEAVES))
         folder = pathlib.Path(tempfile.mkdtemp(prefix="schematics"))
+
+        # without this folder some xschem runs exit with no netlist
+        (pathlib.Path.home() / ".xschem").mkdir(exist_ok=True)
         for leaf in LEAVES:
             with self.subTest(leaf=leaf):
-                target = folder / f"cenota_{leaf}.sch"
-                subprocess.run([sys.executable, str(ROOT / "xschem" / "generators" / f"{leaf}.py"),
-                                str(target)], check=True)
-                committed = (ROOT / "xschem" / f"cenota_{leaf}.sch").read_text()
-                self.assertEqual(target.read_text(), committed,
-                                 f"xschem/cenota_{leaf}.sch differs from its generator's output")
+                subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
+                                "--tcl", "set top_is_subckt 1; set undo_type memory",
+                                "-o", str(folder), str(ROOT / "xschem" / f"{leaf}.sch")],
+                               check=True, capture_output=True)
+                netlist = (folder / f"{leaf}.spice").read_text()
+                self.assertNotIn("IS MISSING", netlist)
+                self.assertEqual(leaf_lines(netlist), record[leaf],
+                                 f"xschem/{leaf}.sch no longer netlists to its devices in "
+                                 "tests/cases/leaf_devices.txt")
 
 
 if __name__ == "__main__":

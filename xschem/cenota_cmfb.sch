@@ -1,245 +1,365 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 80 0 0 {name=p3 lab=senp}
-C {ipin.sym} -300 120 0 0 {name=p4 lab=senn}
-C {ipin.sym} -300 160 0 0 {name=p5 lab=vcm}
-C {opin.sym} -300 200 0 0 {name=p6 lab=cp}
-C {opin.sym} -300 240 0 0 {name=p7 lab=cn}
-C {ipin.sym} -300 280 0 0 {name=p8 lab=nbias}
-C {ipin.sym} -300 320 0 0 {name=p9 lab=pbias}
-C {ipin.sym} -300 360 0 0 {name=p10 lab=en}
-C {ipin.sym} -300 400 0 0 {name=p11 lab=enb}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MTA l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ta}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=nbias}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {1/4 of nbias, 25 nA tail} -40 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MTB l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=tb}
-C {lab_pin.sym} 440 30 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} 400 0 0 0 {name=l7 lab=nbias}
-C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=MA1 l=80u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=x}
-C {lab_pin.sym} 860 30 0 1 {name=l10 lab=ta}
-C {lab_pin.sym} 820 0 0 0 {name=l11 lab=senp}
-C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vss}
-T {long pair, linear to +-100 mV of common-mode error} 800 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 0 0 0 {name=MA2 l=80u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=y}
-C {lab_pin.sym} 1280 30 0 1 {name=l14 lab=ta}
-C {lab_pin.sym} 1240 0 0 0 {name=l15 lab=vcm}
-C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=MB1 l=80u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=x}
-C {lab_pin.sym} 1700 30 0 1 {name=l18 lab=tb}
-C {lab_pin.sym} 1660 0 0 0 {name=l19 lab=senn}
-C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MB2 l=80u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l21 lab=y}
-C {lab_pin.sym} 2120 30 0 1 {name=l22 lab=tb}
-C {lab_pin.sym} 2080 0 0 0 {name=l23 lab=vcm}
-C {lab_pin.sym} 2120 0 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPX l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l25 lab=x}
-C {lab_pin.sym} 20 170 0 1 {name=l26 lab=vdd}
-C {lab_pin.sym} -20 200 0 0 {name=l27 lab=x}
-C {lab_pin.sym} 20 200 0 1 {name=l28 lab=vdd}
-T {small gate area keeps the x pole near 70 kHz} -40 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 200 0 0 {name=MPXP l=20u w=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 230 0 1 {name=l29 lab=cp}
-C {lab_pin.sym} 440 170 0 1 {name=l30 lab=vdd}
-C {lab_pin.sym} 400 200 0 0 {name=l31 lab=x}
-C {lab_pin.sym} 440 200 0 1 {name=l32 lab=vdd}
-T {x4 copy in four fingers, strong inversion for low gm} 380 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 200 0 0 {name=MPXN l=20u w=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 230 0 1 {name=l33 lab=cn}
-C {lab_pin.sym} 860 170 0 1 {name=l34 lab=vdd}
-C {lab_pin.sym} 820 200 0 0 {name=l35 lab=x}
-C {lab_pin.sym} 860 200 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 200 0 0 {name=MPY l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 230 0 1 {name=l37 lab=y}
-C {lab_pin.sym} 1280 170 0 1 {name=l38 lab=vdd}
-C {lab_pin.sym} 1240 200 0 0 {name=l39 lab=y}
-C {lab_pin.sym} 1280 200 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 200 0 0 {name=MPYZ l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 230 0 1 {name=l41 lab=z}
-C {lab_pin.sym} 1700 170 0 1 {name=l42 lab=vdd}
-C {lab_pin.sym} 1660 200 0 0 {name=l43 lab=y}
-C {lab_pin.sym} 1700 200 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 200 0 0 {name=MNZ l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 170 0 1 {name=l45 lab=z}
-C {lab_pin.sym} 2120 230 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 2080 200 0 0 {name=l47 lab=z}
-C {lab_pin.sym} 2120 200 0 1 {name=l48 lab=vss}
-T {NMOS needs twice the length for the same low gm} 2060 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MNZP l=40u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l49 lab=cp}
-C {lab_pin.sym} 20 430 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} -20 400 0 0 {name=l51 lab=z}
-C {lab_pin.sym} 20 400 0 1 {name=l52 lab=vss}
-T {x4 copy in four fingers, strong inversion for low gm} -40 455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 400 0 0 {name=MNZN l=40u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 370 0 1 {name=l53 lab=cn}
-C {lab_pin.sym} 440 430 0 1 {name=l54 lab=vss}
-C {lab_pin.sym} 400 400 0 0 {name=l55 lab=z}
-C {lab_pin.sym} 440 400 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 400 0 0 {name=MLS l=80u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 370 0 1 {name=l57 lab=ls}
-C {lab_pin.sym} 860 430 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 820 400 0 0 {name=l59 lab=nbias}
-C {lab_pin.sym} 860 400 0 1 {name=l60 lab=vss}
-T {12.5 nA} 800 455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 400 0 0 {name=MLF l=100u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 370 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1280 430 0 1 {name=l62 lab=ls}
-C {lab_pin.sym} 1240 400 0 0 {name=l63 lab=vcm}
-C {lab_pin.sym} 1280 400 0 1 {name=l64 lab=vss}
-T {narrow follower, VGS exceeds MLR by 0.3 V} 1220 455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 400 0 0 {name=MLR l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 370 0 1 {name=l65 lab=lm}
-C {lab_pin.sym} 1700 430 0 1 {name=l66 lab=ls}
-C {lab_pin.sym} 1660 400 0 0 {name=l67 lab=lm}
-C {lab_pin.sym} 1700 400 0 1 {name=l68 lab=vss}
-T {wide, weak inversion} 1640 455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 400 0 0 {name=MLC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 370 0 1 {name=l69 lab=vl}
-C {lab_pin.sym} 2120 430 0 1 {name=l70 lab=lm}
-C {lab_pin.sym} 2080 400 0 0 {name=l71 lab=vl}
-C {lab_pin.sym} 2120 400 0 1 {name=l72 lab=vss}
-T {replica of the clamps} 2060 455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MLB l=160u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l73 lab=vl}
-C {lab_pin.sym} 20 570 0 1 {name=l74 lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=l75 lab=pbias}
-C {lab_pin.sym} 20 600 0 1 {name=l76 lab=vdd}
-T {1/16 of pbias, sets the onset current} -40 655 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=MLCP l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 570 0 1 {name=l77 lab=ldp}
-C {lab_pin.sym} 440 630 0 1 {name=l78 lab=senp}
-C {lab_pin.sym} 400 600 0 0 {name=l79 lab=vl}
-C {lab_pin.sym} 440 600 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=MLCN l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 570 0 1 {name=l81 lab=ldn}
-C {lab_pin.sym} 860 630 0 1 {name=l82 lab=senn}
-C {lab_pin.sym} 820 600 0 0 {name=l83 lab=vl}
-C {lab_pin.sym} 860 600 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 600 0 0 {name=MLLP1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 630 0 1 {name=l85 lab=ldp}
-C {lab_pin.sym} 1280 570 0 1 {name=l86 lab=vdd}
-C {lab_pin.sym} 1240 600 0 0 {name=l87 lab=pbias}
-C {lab_pin.sym} 1280 600 0 1 {name=l88 lab=vdd}
-T {two units limit the clamp to 200 nA} 1220 655 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=MLLP2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 630 0 1 {name=l89 lab=ldp}
-C {lab_pin.sym} 1700 570 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} 1660 600 0 0 {name=l91 lab=pbias}
-C {lab_pin.sym} 1700 600 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 600 0 0 {name=MLLN1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 630 0 1 {name=l93 lab=ldn}
-C {lab_pin.sym} 2120 570 0 1 {name=l94 lab=vdd}
-C {lab_pin.sym} 2080 600 0 0 {name=l95 lab=pbias}
-C {lab_pin.sym} 2120 600 0 1 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MLLN2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 830 0 1 {name=l97 lab=ldn}
-C {lab_pin.sym} 20 770 0 1 {name=l98 lab=vdd}
-C {lab_pin.sym} -20 800 0 0 {name=l99 lab=pbias}
-C {lab_pin.sym} 20 800 0 1 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 800 0 0 {name=MHS l=80u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 830 0 1 {name=l101 lab=hs}
-C {lab_pin.sym} 440 770 0 1 {name=l102 lab=vdd}
-C {lab_pin.sym} 400 800 0 0 {name=l103 lab=pbias}
-C {lab_pin.sym} 440 800 0 1 {name=l104 lab=vdd}
-T {12.5 nA} 380 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 800 0 0 {name=MHF l=160u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 860 830 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 860 770 0 1 {name=l106 lab=hs}
-C {lab_pin.sym} 820 800 0 0 {name=l107 lab=vcm}
-C {lab_pin.sym} 860 800 0 1 {name=l108 lab=vdd}
-T {narrow follower, VSG exceeds MHR by 0.3 V} 800 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 800 0 0 {name=MHR l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 830 0 1 {name=l109 lab=hm}
-C {lab_pin.sym} 1280 770 0 1 {name=l110 lab=hs}
-C {lab_pin.sym} 1240 800 0 0 {name=l111 lab=hm}
-C {lab_pin.sym} 1280 800 0 1 {name=l112 lab=vdd}
-T {wide, weak inversion} 1220 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 800 0 0 {name=MHC l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 830 0 1 {name=l113 lab=vh}
-C {lab_pin.sym} 1700 770 0 1 {name=l114 lab=hm}
-C {lab_pin.sym} 1660 800 0 0 {name=l115 lab=vh}
-C {lab_pin.sym} 1700 800 0 1 {name=l116 lab=vdd}
-T {replica of the clamps} 1640 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=MHB l=160u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 770 0 1 {name=l117 lab=vh}
-C {lab_pin.sym} 2120 830 0 1 {name=l118 lab=vss}
-C {lab_pin.sym} 2080 800 0 0 {name=l119 lab=nbias}
-C {lab_pin.sym} 2120 800 0 1 {name=l120 lab=vss}
-T {1/16 of nbias, sets the onset current} 2060 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MHCP l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l121 lab=hdp}
-C {lab_pin.sym} 20 970 0 1 {name=l122 lab=senp}
-C {lab_pin.sym} -20 1000 0 0 {name=l123 lab=vh}
-C {lab_pin.sym} 20 1000 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1000 0 0 {name=MHCN l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1030 0 1 {name=l125 lab=hdn}
-C {lab_pin.sym} 440 970 0 1 {name=l126 lab=senn}
-C {lab_pin.sym} 400 1000 0 0 {name=l127 lab=vh}
-C {lab_pin.sym} 440 1000 0 1 {name=l128 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1000 0 0 {name=MHLP1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 970 0 1 {name=l129 lab=hdp}
-C {lab_pin.sym} 860 1030 0 1 {name=l130 lab=vss}
-C {lab_pin.sym} 820 1000 0 0 {name=l131 lab=nbias}
-C {lab_pin.sym} 860 1000 0 1 {name=l132 lab=vss}
-T {two units limit the clamp to 200 nA} 800 1055 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1000 0 0 {name=MHLP2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 970 0 1 {name=l133 lab=hdp}
-C {lab_pin.sym} 1280 1030 0 1 {name=l134 lab=vss}
-C {lab_pin.sym} 1240 1000 0 0 {name=l135 lab=nbias}
-C {lab_pin.sym} 1280 1000 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=MHLN1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 970 0 1 {name=l137 lab=hdn}
-C {lab_pin.sym} 1700 1030 0 1 {name=l138 lab=vss}
-C {lab_pin.sym} 1660 1000 0 0 {name=l139 lab=nbias}
-C {lab_pin.sym} 1700 1000 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1000 0 0 {name=MHLN2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 970 0 1 {name=l141 lab=hdn}
-C {lab_pin.sym} 2120 1030 0 1 {name=l142 lab=vss}
-C {lab_pin.sym} 2080 1000 0 0 {name=l143 lab=nbias}
-C {lab_pin.sym} 2120 1000 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MOX l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=l145 lab=x}
-C {lab_pin.sym} 20 1170 0 1 {name=l146 lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l147 lab=en}
-C {lab_pin.sym} 20 1200 0 1 {name=l148 lab=vdd}
-T {source copies off with en low} -40 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=MOY l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 1230 0 1 {name=l149 lab=y}
-C {lab_pin.sym} 440 1170 0 1 {name=l150 lab=vdd}
-C {lab_pin.sym} 400 1200 0 0 {name=l151 lab=en}
-C {lab_pin.sym} 440 1200 0 1 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 1200 0 0 {name=MOZ l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1170 0 1 {name=l153 lab=z}
-C {lab_pin.sym} 860 1230 0 1 {name=l154 lab=vss}
-C {lab_pin.sym} 820 1200 0 0 {name=l155 lab=enb}
-C {lab_pin.sym} 860 1200 0 1 {name=l156 lab=vss}
-T {sink copies off with en low} 800 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1200 0 0 {name=MOVL l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1170 0 1 {name=l157 lab=vl}
-C {lab_pin.sym} 1280 1230 0 1 {name=l158 lab=vss}
-C {lab_pin.sym} 1240 1200 0 0 {name=l159 lab=enb}
-C {lab_pin.sym} 1280 1200 0 1 {name=l160 lab=vss}
-T {low clamps off} 1220 1255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MOVH l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1230 0 1 {name=l161 lab=vh}
-C {lab_pin.sym} 1700 1170 0 1 {name=l162 lab=vdd}
-C {lab_pin.sym} 1660 1200 0 0 {name=l163 lab=en}
-C {lab_pin.sym} 1700 1200 0 1 {name=l164 lab=vdd}
-T {high clamps off} 1640 1255 0 0 0.2 0.2 {}
-T {typed out by xschem/generators/cmfb.py, edit the script and run it again} 0 -260 0 0 0.3 0.3 {}
+T {DIFFERENCE PAIRS} -40 -70 0 0 0.3 0.3 {}
+T {OUTPUT MIRRORS} 860 -70 0 0 0.3 0.3 {}
+T {small gate area keeps the
+x pole near 70 kHz} 28 178 0 0 0.2 0.2 {}
+T {source copies off
+with en low} 688 142 0 0 0.2 0.2 {}
+T {long pair, linear to +-100 mV
+of common-mode error} 28 302 0 0 0.2 0.2 {}
+T {1/4 of nbias, 25 nA tail} 28 622 0 0 0.2 0.2 {}
+T {NMOS needs twice the length
+for the same low gm} 928 622 0 0 0.2 0.2 {}
+T {sink copies off
+with en low} 1148 622 0 0 0.2 0.2 {}
+T {x4 copy in four fingers,
+strong inversion for low gm} 1368 142 0 0 0.2 0.2 {}
+T {x4 copy in four fingers,
+strong inversion for low gm} 1368 622 0 0 0.2 0.2 {}
+T {LOW CLAMP} -40 830 0 0 0.3 0.3 {}
+T {HIGH CLAMP} 1260 830 0 0 0.3 0.3 {}
+T {narrow follower, VGS
+exceeds MLR by 0.3 V} 28 1362 0 0 0.2 0.2 {}
+T {1/16 of pbias, sets
+the onset current} 355 978 0 0 0.2 0.2 {}
+T {replica of the clamps} 355 1138 0 0 0.2 0.2 {}
+T {wide, weak inversion} 355 1298 0 0 0.2 0.2 {}
+T {12.5 nA} 268 1522 0 0 0.2 0.2 {}
+T {low clamps off} 548 1362 0 0 0.2 0.2 {}
+T {two units limit
+the clamp to 200 nA} 870 978 0 0 0.2 0.2 {}
+T {narrow follower, VSG
+exceeds MHR by 0.3 V} 1428 1202 0 0 0.2 0.2 {}
+T {12.5 nA} 1755 978 0 0 0.2 0.2 {}
+T {wide, weak inversion} 1755 1138 0 0 0.2 0.2 {}
+T {replica of the clamps} 1755 1298 0 0 0.2 0.2 {}
+T {1/16 of nbias, sets
+the onset current} 1755 1458 0 0 0.2 0.2 {}
+T {high clamps off} 1948 1362 0 0 0.2 0.2 {}
+T {two units limit
+the clamp to 200 nA} 2330 1458 0 0 0.2 0.2 {}
+N 20 0 20 100 {}
+N -40 100 -20 100 {}
+N -40 100 -40 150 {}
+N -40 150 20 150 {}
+N 20 130 20 150 {}
+N 20 150 20 170 {}
+N 240 0 240 100 {}
+N 180 100 200 100 {}
+N 180 100 180 150 {}
+N 180 150 240 150 {}
+N 240 130 240 150 {}
+N 240 150 240 200 {}
+N 460 0 460 100 {}
+N 460 130 460 150 {}
+N 240 150 460 150 {}
+N 680 0 680 100 {}
+N 680 130 680 170 {}
+N 20 260 70 260 {}
+N 20 170 20 230 {}
+N 20 290 20 340 {}
+N 240 260 290 260 {}
+N 240 200 240 230 {}
+N 240 290 240 340 {}
+N 460 260 510 260 {}
+N 460 200 460 230 {}
+N 460 290 460 340 {}
+N 680 260 730 260 {}
+N 680 170 680 230 {}
+N 680 290 680 340 {}
+N 20 170 680 170 {}
+N 240 200 460 200 {}
+N 20 340 240 340 {}
+N 460 340 680 340 {}
+N 20 580 20 680 {}
+N 680 580 680 680 {}
+N 20 340 20 550 {}
+N 680 340 680 550 {}
+N -40 580 -20 580 {}
+N -40 580 -40 645 {}
+N -40 645 620 645 {}
+N 620 580 620 645 {}
+N 620 580 640 580 {}
+N 920 0 920 100 {}
+N 460 200 860 200 {}
+N 860 100 860 200 {}
+N 860 100 880 100 {}
+N 920 580 920 680 {}
+N 860 580 880 580 {}
+N 860 530 860 580 {}
+N 860 530 920 530 {}
+N 920 530 920 550 {}
+N 920 130 920 500 {}
+N 920 500 920 530 {}
+N 1140 580 1140 680 {}
+N 1140 500 1140 550 {}
+N 1360 0 1360 100 {}
+N 1360 580 1360 680 {}
+N 1360 130 1360 340 {}
+N 1360 340 1360 550 {}
+N 1360 340 1800 340 {}
+N 1300 100 1300 170 {}
+N 1300 100 1320 100 {}
+N 1300 500 1300 580 {}
+N 1300 580 1320 580 {}
+N 1580 0 1580 100 {}
+N 1580 580 1580 680 {}
+N 1580 130 1580 380 {}
+N 1580 380 1580 550 {}
+N 1580 380 1800 380 {}
+N 1520 100 1520 170 {}
+N 1520 100 1540 100 {}
+N 1520 500 1520 580 {}
+N 1520 580 1540 580 {}
+N 680 170 1300 170 {}
+N 1300 170 1520 170 {}
+N 920 500 1140 500 {}
+N 1140 500 1300 500 {}
+N 1300 500 1520 500 {}
+N 1360 0 1580 0 {}
+N 1360 680 1580 680 {}
+N 20 1320 70 1320 {}
+N 20 900 20 1290 {}
+N 260 900 260 1000 {}
+N 260 1160 310 1160 {}
+N 200 1160 220 1160 {}
+N 200 1100 200 1160 {}
+N 200 1100 260 1100 {}
+N 260 1100 260 1130 {}
+N 260 1030 260 1100 {}
+N 260 1320 310 1320 {}
+N 200 1320 220 1320 {}
+N 200 1260 200 1320 {}
+N 200 1260 260 1260 {}
+N 260 1260 260 1290 {}
+N 260 1190 260 1260 {}
+N 260 1480 260 1580 {}
+N 260 1350 260 1400 {}
+N 260 1400 260 1450 {}
+N 20 1350 20 1400 {}
+N 20 1400 260 1400 {}
+N 540 1320 540 1580 {}
+N 540 1100 540 1290 {}
+N 710 1000 740 1000 {}
+N 740 1000 770 1000 {}
+N 740 950 740 1000 {}
+N 670 900 670 1000 {}
+N 810 900 810 1000 {}
+N 730 1160 780 1160 {}
+N 670 1030 670 1070 {}
+N 670 1070 730 1070 {}
+N 730 1070 810 1070 {}
+N 810 1030 810 1070 {}
+N 730 1070 730 1130 {}
+N 730 1190 730 1230 {}
+N 670 1100 670 1160 {}
+N 670 1160 690 1160 {}
+N 1130 1000 1160 1000 {}
+N 1160 1000 1190 1000 {}
+N 1160 950 1160 1000 {}
+N 1090 900 1090 1000 {}
+N 1230 900 1230 1000 {}
+N 1150 1160 1200 1160 {}
+N 1090 1030 1090 1070 {}
+N 1090 1070 1150 1070 {}
+N 1150 1070 1230 1070 {}
+N 1230 1030 1230 1070 {}
+N 1150 1070 1150 1130 {}
+N 1150 1190 1150 1230 {}
+N 1090 1100 1090 1160 {}
+N 1090 1160 1110 1160 {}
+N 260 1100 540 1100 {}
+N 540 1100 670 1100 {}
+N 670 1100 1090 1100 {}
+N 1420 1160 1470 1160 {}
+N 1420 1190 1420 1580 {}
+N 1660 900 1660 1000 {}
+N 1660 1160 1710 1160 {}
+N 1660 1030 1660 1070 {}
+N 1660 1070 1660 1130 {}
+N 1420 1070 1420 1130 {}
+N 1420 1070 1660 1070 {}
+N 1600 1160 1620 1160 {}
+N 1600 1160 1600 1210 {}
+N 1600 1210 1660 1210 {}
+N 1660 1190 1660 1210 {}
+N 1660 1320 1710 1320 {}
+N 1660 1210 1660 1290 {}
+N 1600 1320 1620 1320 {}
+N 1600 1320 1600 1400 {}
+N 1600 1400 1660 1400 {}
+N 1660 1350 1660 1400 {}
+N 1660 1480 1660 1580 {}
+N 1660 1400 1660 1450 {}
+N 1940 900 1940 1320 {}
+N 1940 1350 1940 1400 {}
+N 2190 1320 2240 1320 {}
+N 2170 1480 2200 1480 {}
+N 2200 1480 2230 1480 {}
+N 2200 1480 2200 1530 {}
+N 2130 1480 2130 1580 {}
+N 2270 1480 2270 1580 {}
+N 2130 1430 2130 1450 {}
+N 2130 1430 2190 1430 {}
+N 2190 1430 2270 1430 {}
+N 2270 1430 2270 1450 {}
+N 2190 1350 2190 1430 {}
+N 2190 1250 2190 1290 {}
+N 2130 1320 2130 1400 {}
+N 2130 1320 2150 1320 {}
+N 2610 1320 2660 1320 {}
+N 2590 1480 2620 1480 {}
+N 2620 1480 2650 1480 {}
+N 2620 1480 2620 1530 {}
+N 2550 1480 2550 1580 {}
+N 2690 1480 2690 1580 {}
+N 2550 1430 2550 1450 {}
+N 2550 1430 2610 1430 {}
+N 2610 1430 2690 1430 {}
+N 2690 1430 2690 1450 {}
+N 2610 1350 2610 1430 {}
+N 2610 1250 2610 1290 {}
+N 2550 1320 2550 1400 {}
+N 2550 1320 2570 1320 {}
+N 1660 1400 1940 1400 {}
+N 1940 1400 2130 1400 {}
+N 2130 1400 2550 1400 {}
+N 1660 900 1940 900 {}
+N 2550 1580 2690 1580 {}
+N -300 0 20 0 {}
+N 20 0 240 0 {}
+N 240 0 460 0 {}
+N 460 0 680 0 {}
+N -300 680 20 680 {}
+N 20 680 680 680 {}
+N 680 0 920 0 {}
+N 680 680 920 680 {}
+N 920 680 1140 680 {}
+N 920 0 1360 0 {}
+N 1140 680 1360 680 {}
+N -300 900 20 900 {}
+N 20 900 260 900 {}
+N -300 1580 260 1580 {}
+N 260 1580 540 1580 {}
+N 260 900 670 900 {}
+N 670 900 810 900 {}
+N 810 900 1090 900 {}
+N 1090 900 1230 900 {}
+N 540 1580 1420 1580 {}
+N 1230 900 1660 900 {}
+N 1420 1580 1660 1580 {}
+N 1660 1580 2130 1580 {}
+N 2130 1580 2270 1580 {}
+N 2270 1580 2550 1580 {}
+C {iopin.sym} -300 0 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -300 680 0 1 {name=p2 lab=vss}
+C {ipin.sym} -300 260 0 0 {name=p3 lab=senp}
+C {ipin.sym} -300 300 0 0 {name=p4 lab=senn}
+C {ipin.sym} -300 340 0 0 {name=p5 lab=vcm}
+C {opin.sym} 1800 340 0 0 {name=p6 lab=cp}
+C {opin.sym} 1800 380 0 0 {name=p7 lab=cn}
+C {ipin.sym} -300 420 0 0 {name=p8 lab=nbias}
+C {ipin.sym} -300 460 0 0 {name=p9 lab=pbias}
+C {ipin.sym} -300 500 0 0 {name=p10 lab=en}
+C {ipin.sym} -300 540 0 0 {name=p11 lab=enb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MPX l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 100 0 0 {name=MPY l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 100 0 0 {name=MOY l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 100 0 0 {name=l12 lab=en}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 100 0 0 {name=MOX l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 100 0 0 {name=l13 lab=en}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MA1 l=80u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 70 260 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} -20 260 0 0 {name=l15 lab=senp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 260 0 0 {name=MA2 l=80u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 290 260 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 200 260 0 0 {name=l17 lab=vcm}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 260 0 0 {name=MB2 l=80u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 510 260 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 420 260 0 0 {name=l19 lab=vcm}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 260 0 0 {name=MB1 l=80u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 730 260 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 640 260 0 0 {name=l21 lab=senn}
+C {lab_pin.sym} 20 170 0 0 {name=l22 lab=x}
+C {lab_pin.sym} 460 200 0 1 {name=l23 lab=y}
+C {lab_pin.sym} 240 340 0 1 {name=l24 lab=ta}
+C {lab_pin.sym} 680 340 0 1 {name=l25 lab=tb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 580 0 0 {name=MTA l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 580 0 0 {name=MTB l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 645 0 0 {name=l26 lab=nbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MPYZ l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 580 0 0 {name=MNZ l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 300 0 1 {name=l27 lab=z}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 580 0 0 {name=MOZ l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 580 0 0 {name=l28 lab=enb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 100 0 0 {name=MPXP l=20u w=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 580 0 0 {name=MNZP l=40u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 100 0 0 {name=MPXN l=20u w=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 580 0 0 {name=MNZN l=40u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1320 0 0 {name=MLF l=100u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 70 1320 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} -20 1320 0 0 {name=l30 lab=vcm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 1000 0 0 {name=MLB l=160u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1000 0 0 {name=l31 lab=pbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1160 0 0 {name=MLC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 310 1160 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1320 0 0 {name=MLR l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 310 1320 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 260 1230 0 1 {name=l34 lab=lm}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1480 0 0 {name=MLS l=80u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1480 0 0 {name=l35 lab=nbias}
+C {lab_pin.sym} 20 1400 0 0 {name=l36 lab=ls}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1320 0 0 {name=MOVL l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1320 0 0 {name=l37 lab=enb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 690 1000 0 1 {name=MLLP1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 790 1000 0 0 {name=MLLP2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 950 0 1 {name=l38 lab=pbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 710 1160 0 0 {name=MLCP l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1160 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 810 1070 0 1 {name=l40 lab=ldp}
+C {lab_pin.sym} 730 1230 0 1 {name=l41 lab=senp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1110 1000 0 1 {name=MLLN1 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1210 1000 0 0 {name=MLLN2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 950 0 1 {name=l42 lab=pbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1130 1160 0 0 {name=MLCN l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 1160 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1230 1070 0 1 {name=l44 lab=ldn}
+C {lab_pin.sym} 1150 1230 0 1 {name=l45 lab=senn}
+C {lab_pin.sym} 540 1100 0 1 {name=l46 lab=vl}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1160 0 0 {name=MHF l=160u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 1160 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1380 1160 0 0 {name=l48 lab=vcm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 1000 0 0 {name=MHS l=80u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1000 0 0 {name=l49 lab=pbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 1160 0 0 {name=MHR l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1710 1160 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 1420 1070 0 0 {name=l51 lab=hs}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 1320 0 0 {name=MHC l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1710 1320 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 1660 1240 0 1 {name=l53 lab=hm}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 1480 0 0 {name=MHB l=160u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1480 0 0 {name=l54 lab=nbias}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 1320 0 0 {name=MOVH l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1900 1320 0 0 {name=l55 lab=en}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2170 1320 0 0 {name=MHCP l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2240 1320 0 1 {name=l56 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2150 1480 0 1 {name=MHLP1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2250 1480 0 0 {name=MHLP2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2200 1530 0 1 {name=l57 lab=nbias}
+C {lab_pin.sym} 2270 1430 0 1 {name=l58 lab=hdp}
+C {lab_pin.sym} 2190 1250 0 1 {name=l59 lab=senp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2590 1320 0 0 {name=MHCN l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 1320 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2570 1480 0 1 {name=MHLN1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2670 1480 0 0 {name=MHLN2 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1530 0 1 {name=l61 lab=nbias}
+C {lab_pin.sym} 2690 1430 0 1 {name=l62 lab=hdn}
+C {lab_pin.sym} 2610 1250 0 1 {name=l63 lab=senn}
+C {lab_pin.sym} 1940 1400 0 1 {name=l64 lab=vh}
+C {lab_pin.sym} -300 900 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} -300 1580 0 0 {name=l66 lab=vss}

@@ -144,7 +144,7 @@ triode array on the right below it. The figure is made by layout/plot_layout.py.
 | Path | Contents |
 |---|---|
 | xschem/ | the leaf schematics: cenota_buffer, cenota_array, cenota_outstage, cenota_cmfb, cenota_bias |
-| xschem/generators/ | the scripts that type out the leaf schematics; edit a script and run it again |
+| xschem/plot_schematic.py | prints a leaf schematic to SVG for doc/figures/ |
 | spice/cenota_ota.spice | the OTA over the netlisted leaves, with its local bias mirrors |
 | spice/cenota.spice | the ladder: twelve OTAs, capacitor banks, bias block |
 | layout/cenota_ota.tcl | the drawn OTA, one Magic script |
@@ -173,6 +173,7 @@ means signed off; `SIGNOFF OPEN` means that every failing item is on the pending
 | `make extracted` | extracts the drawn OTA and merges its fingers, the netlist every ladder bench simulates |
 | `make rules` | checks LU.b and the wide-metal spacing on the OTA's GDS |
 | `make figures` | renders the OTA layout figure into doc/figures/ |
+| `make schematic-figures` | prints the five leaf schematics into doc/figures/ as SVG |
 | `make blocks` | runs the block testbenches at tt and prints their figures |
 | `make crossings` | runs the block testbenches and the start-up, enable and common-mode loop benches at the crossings of the supply and temperature ranges (outside CI) |
 | `make review` | runs the design review decks (outside CI) |
