@@ -8,7 +8,6 @@ The parameters go to a SystemVerilog package, the model's testbench runs in Icar
 model's cutoff is taken from its step response with the same -3 dB search as the transistors'.
 """
 
-import math
 import os
 import pathlib
 import re
@@ -17,6 +16,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import trim  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODES = range(8)
@@ -27,16 +27,8 @@ SWEEP_V = 0.1  # DC sweep of the differential input, +-100 mV
 TARGET_HZ = 249.0
 SOURCE_NODES = {"v1": 1, "v2": 2, "v3": 3, "v4": 4, "out": 5}
 
-# every source that follows the supply, and the code pins
-CODE_BITS = """
-let bit0 = supplyvalue*(code - 2*floor(code/2))
-let bit1 = supplyvalue*(floor(code/2) - 2*floor(code/4))
-let bit2 = supplyvalue*floor(code/4)
-alter vcode0 dc = $&bit0
-alter vcode1 dc = $&bit1
-alter vcode2 dc = $&bit2
-set codename = "$&code"
-"""
+# the trim bench's code pins, with the code's name for the record files
+CODE_BITS = trim.CODE.strip() + '\nset codename = "$&code"'
 
 # ONE OTA
 # i is the current that each side delivers into its node, per volt of differential voltage
@@ -129,12 +121,6 @@ end
 let cmmv = 1000*cmworst
 echo "@@ cm_err_mv = $&cmmv"
 """
-
-
-def top_level(path):
-    """A deck's own lines, without its includes: signoff's netlist brings the cells."""
-    lines = path.read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
 
 
 def deck(title, environment, body, control):
@@ -300,7 +286,7 @@ def main():
         values = dict(vdd=vdd, sweep=SWEEP_V, hz=ADMITTANCE_HZ, code_bits=CODE_BITS.strip())
         log = run(folder, "ota", deck(
             "one OTA", environment,
-            top_level(ROOT / "benches" / "model_fixture.spice") +
+            trim.top_level(ROOT / "benches" / "model_fixture.spice") +
             f"\nvsup vsupply 0 dc {vdd}", OTA_CONTROL.format(**values)))
         measure.parse_figures(log, ["ota_runs"])
         log = run(folder, "banks", deck("capacitor banks", environment, bank_lines(),
@@ -308,8 +294,8 @@ def main():
         measure.parse_figures(log, ["bank_runs"])
         log = run(folder, "ladder", deck(
             "ladder at eight codes", environment,
-            "\n".join([top_level(ROOT / "spice" / "cenota.spice"),
-                       top_level(ROOT / "benches" / "fixture.spice"),
+            "\n".join([trim.top_level(ROOT / "spice" / "cenota.spice"),
+                       trim.top_level(ROOT / "benches" / "fixture.spice"),
                        f"vsup vsupply 0 dc {vdd}"]),
             LADDER_CONTROL.format(**values)))
         figures.update(measure.parse_figures(log, ["cm_err_mv"]))
