@@ -31,6 +31,10 @@ SOURCE_NODES = {"v1": 1, "v2": 2, "v3": 3, "v4": 4, "out": 5}
 CODE_BITS = trim.CODE.strip() + '\nset codename = "$&code"'
 
 # ONE OTA
+# The lone OTA's operating point at code 7 and tt fails under KLU from every start that ngspice
+# tries, and converges with the sparse solver at every code and corner (doc/notes/model-ota-op.md).
+OTA_SOLVER = ".options sparse"
+
 # i is the current that each side delivers into its node, per volt of differential voltage
 OTA_CONTROL = """
 set num_threads=1
@@ -286,8 +290,9 @@ def main():
         values = dict(vdd=vdd, sweep=SWEEP_V, hz=ADMITTANCE_HZ, code_bits=CODE_BITS.strip())
         log = run(folder, "ota", deck(
             "one OTA", environment,
-            trim.top_level(ROOT / "benches" / "model_fixture.spice") +
-            f"\nvsup vsupply 0 dc {vdd}", OTA_CONTROL.format(**values)))
+            "\n".join([trim.top_level(ROOT / "benches" / "model_fixture.spice"),
+                       f"vsup vsupply 0 dc {vdd}", OTA_SOLVER]),
+            OTA_CONTROL.format(**values)))
         measure.parse_figures(log, ["ota_runs"])
         log = run(folder, "banks", deck("capacitor banks", environment, bank_lines(),
                                         BANK_CONTROL.format(**values)))
