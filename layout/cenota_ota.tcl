@@ -32,7 +32,9 @@ namespace eval buffers {
     variable shared_lanes {en -4.0 pbias -6.4 vcp -9.4 enb 4.0 ibias 6.4 vcn 9.4}
 
     variable pitch 10.38   ;# finger pitch of the 4/10 arrays
-    variable row 6.2       ;# array row pitch
+    variable row 5.25      ;# array row pitch
+    variable rows 9        ;# array rows
+    variable slots 14      ;# fingers in an array row
     variable track 0.6
 }
 
@@ -73,6 +75,9 @@ proc buffers_stack {x y} {
 
 # Devices come out of the generator centred on their own origin, so each is
 # placed at the box corner first and then moved onto the wanted origin.
+# Array devices carry Via1 on every second contact only, counted from the
+# generator's left end. An odd finger count on the mirrored side would put
+# them on the other contacts, so there the generator's sources take them.
 proc buffers_device {name type w l nf guard ydir x y} {
     if {$guard} {
         set contacts {topc 1 botc 1}
@@ -81,9 +86,16 @@ proc buffers_device {name type w l nf guard ydir x y} {
     } else {
         set contacts {topc 0 botc 1}
     }
+    if {$guard} {
+        set vias {viasrc 100 viadrn 100}
+    } elseif {$::buffers::side < 0 && $nf % 2} {
+        set vias {viasrc 100 viadrn 0}
+    } else {
+        set vias {viasrc 0 viadrn 100}
+    }
     box values 0 0 0 0
     magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf guard $guard {*}$contacts \
-        viagate 0 viasrc 100 viadrn 100 doports 0
+        viagate 0 {*}$vias doports 0
     select cell $name
     lassign [instance list abutment $name] ax1 ay1 ax2 ay2
     lassign [box values] bx1 by1
@@ -202,50 +214,57 @@ proc buffers_half_height {devices} {
 
 # OUTPUT ARRAYS
 
-# Rows of 4/10 fingers, 10 active between two dummies. The centre row holds the
-# class-AB diode (4 fingers), the output-stage copy (1 finger) and dummies.
+# Rows of 4/10 fingers, 12 active between two dummies. The centre row holds the
+# class-AB diode (4 fingers) and the output-stage copy (1 finger), then after a
+# break the last 4 array fingers between dummies. Only the drain contacts carry
+# Via1, so the drain strap runs on Metal2 across the row and the rows sit at the
+# tap and gate-contact rules alone.
 proc buffers_array {type prefix ybase direction channel nets} {
     set p $::buffers::pitch
+    set row $::buffers::row
+    set rows $::buffers::rows
+    set n $::buffers::slots
+    set last [expr {$rows - 1}]
+    set middle [expr {$rows / 2}]
     lassign $nets gate drain diode copy
-    for {set i 0} {$i <= 12} {incr i} {set c($i) [expr {-136.06 + $i * $p}]}
+    for {set i 0} {$i <= $n} {incr i} {set c($i) [expr {-11.5 - ($n - $i) * $p}]}
     set slot2 [expr {$c(2) + $p / 2.0}]
     set slot5 [expr {$c(5) + $p / 2.0}]
     set slot7 [expr {$c(7) + $p / 2.0}]
+    set slot9 [expr {$c(9) + $p / 2.0}]
     if {$type eq "pmos"} {set tap {hvnsd hvnsc}} else {set tap {hvpsd hvpsc}}
     set names [lindex $prefix 1]
-    set top [expr {$ybase + 10 * $::buffers::row}]
+    set top [expr {$ybase + $last * $row}]
 
-    for {set r 0} {$r <= 10} {incr r} {
-        set y [expr {$ybase + $r * $::buffers::row}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [expr {$ybase + $r * $row}]
+        set rail [expr {$y - 2.685}]
 
         # rail and well tap
-        buffers_rect m1 [expr {$c(0) - 0.6}] [expr {$y - 3.6}] [expr {$c(12) + 0.6}] [expr {$y - 2.9}]
-        buffers_rect [lindex $tap 0] [expr {$c(0) - 0.4}] [expr {$y - 3.45}] [expr {$c(12) + 0.4}] [expr {$y - 3.05}]
-        buffers_rect [lindex $tap 1] [expr {$c(0) - 0.3}] [expr {$y - 3.33}] [expr {$c(12) + 0.3}] [expr {$y - 3.17}]
+        buffers_rect m1 [expr {$c(0) - 0.6}] [expr {$rail - 0.15}] [expr {$c($n) + 0.6}] [expr {$rail + 0.15}]
+        buffers_rect [lindex $tap 0] [expr {$c(0) - 0.4}] [expr {$rail - 0.15}] [expr {$c($n) + 0.4}] [expr {$rail + 0.15}]
+        buffers_rect [lindex $tap 1] [expr {$c(0) - 0.3}] [expr {$rail - 0.08}] [expr {$c($n) + 0.3}] [expr {$rail + 0.08}]
+        buffers_via1 $c(0) $rail
+        buffers_via1 $c($n) $rail
 
-        # outer dummy tied to the rail
-        buffers_rect m1 [expr {$c(0) - 0.15}] [expr {$y - 2.9}] [expr {$c(1) - 0.4}] [expr {$y + 2.205}]
+        # dummies at both row ends, tied to the rail
+        buffers_dummy $rail $y $c(0) [expr {$c(1) - 0.21}] $c(0)
+        buffers_dummy $rail $y [expr {$c([expr {$n - 1}]) + 0.21}] $c($n) $c($n)
 
-        if {$r != 5} {
-            set k [expr {$r < 5 ? $r : $r - 1}]
-            buffers_device [lindex $prefix 0]_$k $type 4 10 12 0 1 $c(6) $y
-            buffers_rect m1 [expr {$c(11) + 0.4}] [expr {$y - 2.9}] [expr {$c(12) + 0.15}] [expr {$y + 2.205}]
-            foreach i {1 3 5 7 9 11} {
-                buffers_rect m1 [expr {$c($i) - 0.15}] [expr {$y - 2.9}] [expr {$c($i) + 0.15}] [expr {$y - 2.0}]
-            }
-            buffers_rect m1 [expr {$c(1) + 0.21}] [expr {$y + 2.045}] [expr {$c(11) - 0.21}] [expr {$y + 2.205}]
-            foreach i {2 4 6 8 10} {
-                buffers_rect m2 [expr {$c($i) - 0.15}] [expr {$y + 1.5}] [expr {$c($i) + 0.15}] [expr {$y + 3.35}]
-            }
-            buffers_rect m2 [expr {$c(2) - 0.15}] [expr {$y + 2.75}] [expr {$c(10) + 0.15}] [expr {$y + 3.35}]
+        if {$r != $middle} {
+            set k [expr {$r < $middle ? $r : $r - 1}]
+            buffers_device [lindex $prefix 0]_$k $type 4 10 $n 0 1 [expr {($c(0) + $c($n)) / 2.0}] $y
+            for {set i 1} {$i < $n} {incr i 2} {buffers_source $rail $y $c($i)}
+            buffers_rect m1 [expr {$c(1) + 0.21}] [expr {$y + 2.045}] [expr {$c([expr {$n - 1}]) - 0.21}] [expr {$y + 2.205}]
+            buffers_rect m2 [expr {$c(2) - 0.15}] [expr {$y - 0.3}] [expr {$c([expr {$n - 2}]) + 0.15}] [expr {$y + 0.3}]
             buffers_stack $slot5 [expr {$y + 2.125}]
-            buffers_via2 $slot7 [expr {$y + 3.05}]
+            buffers_via2 $slot7 $y
+            if {$r == $middle + 1} {buffers_stack $slot9 [expr {$y + 2.125}]}
         } else {
             buffers_device [lindex $names 0] $type 4 10 6 0 1 $c(3) $y
-            buffers_device [lindex $names 1] $type 4 10 5 0 1 [expr {($c(7) + $c(12)) / 2.0}] $y
-            foreach i {1 3 5} {
-                buffers_rect m1 [expr {$c($i) - 0.15}] [expr {$y - 2.9}] [expr {$c($i) + 0.15}] [expr {$y - 2.0}]
-            }
+            buffers_device [lindex $prefix 0]_$last $type 4 10 [expr {$n - 7}] 0 1 [expr {($c(7) + $c($n)) / 2.0}] $y
+            foreach i {1 3 5 8 10} {buffers_source $rail $y $c($i)}
+            for {set i 12} {$i < $n} {incr i} {buffers_source $rail $y $c($i)}
 
             # diode fingers, gate and drain joined in Metal1
             buffers_rect m1 [expr {$c(1) + 0.21}] [expr {$y + 2.045}] [expr {$c(5) - 0.21}] [expr {$y + 2.205}]
@@ -256,37 +275,55 @@ proc buffers_array {type prefix ybase direction channel nets} {
 
             # output-stage copy
             buffers_stack $slot5 [expr {$y + 2.125}]
-            buffers_rect m2 [expr {$c(6) - 0.15}] [expr {$y + 1.5}] [expr {$c(6) + 0.15}] [expr {$y + 3.2}]
-            buffers_via2 $c(6) [expr {$y + 3.05}]
+            buffers_via2 $c(6) $y
 
-            # dummies beyond the break
-            buffers_rect m1 [expr {$c(7) - 0.15}] [expr {$y - 2.9}] [expr {$c(12) + 0.15}] [expr {$y + 2.205}]
+            # array fingers beyond the break, gate taken up to the next row
+            buffers_dummy $rail $y $c(7) [expr {$c(8) - 0.21}] $c(7)
+            buffers_dummy $rail $y [expr {$c(12) + 0.21}] $c($n) $c($n)
+            buffers_rect m1 [expr {$c(8) + 0.21}] [expr {$y + 2.045}] [expr {$c(12) - 0.21}] [expr {$y + 2.205}]
+            buffers_rect m2 [expr {$slot7 - 0.15}] [expr {$y - 0.3}] [expr {$c(11) + 0.15}] [expr {$y + 0.3}]
+            buffers_via2 $slot7 $y
+            buffers_stack $slot9 [expr {$y + 2.125}]
+            buffers_rect m3 [expr {$slot9 - 0.15}] [expr {$y + 1.975}] [expr {$slot9 + 0.15}] [expr {$y + $row + 2.275}]
         }
     }
 
     # outer rail strap
-    buffers_rect m2 [expr {$c(0) - 0.5}] [expr {$ybase - 3.6}] [expr {$c(0) + 0.5}] [expr {$top + 2.2}]
+    buffers_rect m2 [expr {$c(0) - 0.5}] [expr {$ybase - 2.835}] [expr {$c(0) + 0.5}] [expr {$top + 1.9}]
 
     if {$type eq "pmos"} {
-        buffers_rect nwell [expr {$c(0) - 1.3}] [expr {$ybase - 4.1}] [expr {$c(12) + 1.3}] [expr {$top + 2.9}]
+        buffers_rect nwell [expr {$c(0) - 1.3}] [expr {$ybase - 3.5}] [expr {$c($n) + 1.3}] [expr {$top + 2.9}]
     }
 
     # Metal3 trunks, dropped to Metal2 just outside the array
-    set centre [expr {$ybase + 5 * $::buffers::row}]
+    set centre [expr {$ybase + $middle * $row}]
     if {$direction < 0} {
-        set exit [expr {$ybase - 4.2}]
-        set trunks [list $gate $slot5 [expr {$top + 2.125}] $drain $slot7 [expr {$top + 3.05}] \
-            $diode $slot2 [expr {$centre + 2.125}] $copy $c(6) [expr {$centre + 3.05}]]
+        set exit [expr {$ybase - 3.45}]
+        set trunks [list $gate $slot5 [expr {$top + 2.125}] $drain $slot7 $top \
+            $diode $slot2 [expr {$centre + 2.125}] $copy $c(6) $centre]
     } else {
-        set exit [expr {$top + 4.0}]
-        set trunks [list $gate $slot5 [expr {$ybase + 2.125}] $drain $slot7 [expr {$ybase + 3.05}] \
-            $diode $slot2 [expr {$centre + 2.125}] $copy $c(6) [expr {$centre + 3.05}]]
+        set exit [expr {$top + 3.0}]
+        set trunks [list $gate $slot5 [expr {$ybase + 2.125}] $drain $slot7 $ybase \
+            $diode $slot2 [expr {$centre + 2.125}] $copy $c(6) $centre]
     }
     foreach {net x far} $trunks {
         buffers_rect m3 [expr {$x - 0.15}] [expr {min($far, $exit) - 0.15}] [expr {$x + 0.15}] [expr {max($far, $exit) + 0.15}]
         buffers_via2 $x $exit
         buffers_drop $channel $net $x $exit
     }
+}
+
+# Source contact column down to its rail
+proc buffers_source {rail y x} {
+    buffers_rect m1 [expr {$x - 0.15}] $rail [expr {$x + 0.15}] [expr {$y - 1.995}]
+}
+
+# Dummy gates from x1 to x2 tied through the contact column at x to the rail.
+# The tie stays 0.3 um wide, so that no wide Metal1 faces the next rail.
+proc buffers_dummy {rail y x1 x2 x} {
+    buffers_source $rail $y $x
+    buffers_rect m1 [expr {$x - 0.15}] [expr {$y + 1.8}] [expr {$x + 0.15}] [expr {$y + 2.205}]
+    buffers_rect m1 [expr {min($x1, $x) - 0.15}] [expr {$y + 2.045}] [expr {max($x2, $x) + 0.15}] [expr {$y + 2.205}]
 }
 
 # LANES
@@ -322,7 +359,8 @@ proc buffers_label {name layer x y} {
 proc draw_buffers {x0 y0} {
     set saved_units [units]
     units microns
-    set ::buffers::xc [expr {$x0 + 138.0}]
+    set half [expr {11.5 + $::buffers::slots * $::buffers::pitch + 1.3}]
+    set ::buffers::xc [expr {$x0 + $half}]
     set ::buffers::y0 $y0
     set ::buffers::tracks {}
     set ::buffers::channels {}
@@ -366,9 +404,9 @@ proc draw_buffers {x0 y0} {
     lappend n4(-1) {out_MDN1 1 10 1 vcn {vcn dno}} {out_MDN2 1 10 1 dno {dno vss}} {out_MOCN 1 1 1 enb {vcn vss}}
 
     # VERTICAL PLAN
-    set m6_base 4.6
-    set m6_top [expr {$m6_base + 10 * $row}]
-    set y [buffers_channel cm6 [expr {$m6_top + 4.8}] 1 {gn dn sn out}]
+    set m6_base 3.85
+    set m6_top [expr {$m6_base + ($::buffers::rows - 1) * $row}]
+    set y [buffers_channel cm6 [expr {$m6_top + 3.8}] 1 {gn dn sn out}]
     foreach name {n4 n3 n2 n1} channel {cn4 cn3 cn2 cn1} nets {
         {vss gp in out vbn gn outx vcn sn vcp ibias dno enb}
         {vss ibias out vbp}
@@ -394,8 +432,8 @@ proc draw_buffers {x0 y0} {
     }
     set first [expr {$y + $::buffers::track * 3}]
     buffers_channel ca $first -1 {gp dp sp out}
-    set m5_base [expr {$first + 0.8 + 4.2}]
-    set m5_top [expr {$m5_base + 10 * $row}]
+    set m5_base [expr {$first + 0.8 + 3.45}]
+    set m5_top [expr {$m5_base + ($::buffers::rows - 1) * $row}]
     set height [expr {$m5_top + 4.0}]
 
     # BOTH BUFFERS
@@ -414,7 +452,7 @@ proc draw_buffers {x0 y0} {
     }
 
     # LANES AND STUBS
-    set stub_top [expr {$m6_top + 3.6}]
+    set stub_top [expr {$m6_top + 2.6}]
     foreach side {1 -1} {
         set ::buffers::side $side
         dict for {net x} $::buffers::lanes {
@@ -481,7 +519,7 @@ proc draw_buffers {x0 y0} {
         lappend stubs [list $net [ota_snap [expr {$::buffers::xc + $x}]] $y0 $width]
     }
     units {*}$saved_units
-    set bbox [list $x0 $y0 [ota_snap [expr {$x0 + 276.0}]] [ota_snap [expr {$y0 + $height}]]]
+    set bbox [list $x0 $y0 [ota_snap [expr {$x0 + 2 * $half}]] [ota_snap [expr {$y0 + $height}]]]
     return [dict create bbox $bbox stubs $stubs]
 }
 proc array_paint {layer x1 y1 x2 y2} {
@@ -1303,14 +1341,16 @@ cellname create cenota_ota
 load cenota_ota
 units microns
 
-set channel_height 26.0
+set channel_height 14.8
 set cmfb [draw_cmfb 0 [expr {-87.72}]]
 set array [draw_array 204.0 [expr {-72.1}]]
-set buffers [draw_buffers 24.0 $channel_height]
+# buffers centred over the lower regions
+set buffers [draw_buffers -1.295 $channel_height]
 
 # CHANNEL TRACKS
-# wide supplies at the outer edges, the signal nets between them, 2 um pitch
-set tracks {vss 2.5 4.0 bufp 6.5 0.6 bufn 8.5 0.6 pbias 10.5 0.6 ibias 12.5 0.6 en 14.5 0.6 enb 16.5 0.6 vdd 21.0 4.0}
+# 1.2 um pitch. bufp and bufn lie between the two supplies, so that each has
+# one wide neighbour at the same spacing and their loads stay matched.
+set tracks {vss 2.0 3.0 bufp 4.5 0.6 bufn 5.7 0.6 vdd 8.0 3.0 pbias 10.3 0.6 ibias 11.5 0.6 en 12.7 0.6 enb 13.9 0.6}
 set stubs [concat [dict get $cmfb stubs] [dict get $array stubs] [dict get $buffers stubs]]
 
 set left 1e9
