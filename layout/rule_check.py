@@ -145,10 +145,15 @@ def check_spacing(layout, top, layers, violations):
             found_wide = True
             rule = "TM2." + letter if layer_name == "topmetal2" else f"M{layer_name[-1]}.{letter}"
 
-            # The search runs 1 um past the rule so that a passing margin is shown as well.
-            pairs = metal.separation_check(wide, reach, False, db.Region.Euclidian, None,
-                                           round((run + 0.001) / dbu), None)
-            for pair in pairs.each():
+            # The search runs 1 um past the rule so that a passing margin is shown as well. The
+            # separation check skips the edges that metal and wide share, so two wide lines facing
+            # each other are found by a space check of the wide shapes alone.
+            projection = round((run + 0.001) / dbu)
+            pairs = list(metal.separation_check(wide, reach, False, db.Region.Euclidian, None,
+                                                projection, None).each())
+            pairs += list(wide.space_check(reach, False, db.Region.Euclidian, None,
+                                           projection, None).each())
+            for pair in pairs:
                 margin = pair.distance() * dbu - space
                 least = margin if least is None else min(least, margin)
                 if margin < -1e-9:

@@ -160,6 +160,14 @@ class RuleCheck(unittest.TestCase):
         self.assertFigure(figures, "metal1_wide_margin_um", 0.01)
         self.assertEqual(figures["metal2_wide"], "none")
 
+    def test_wide_line_facing_wide_line(self):
+        result, figures = self.check(pair(METAL3, 0.6, 0.2, 2, neighbour=0.6))
+        self.assertEqual(result.returncode, 1, result.stdout)
+        self.assertFigure(figures, "metal3_wide_margin_um", -0.04)
+        result, figures = self.check(pair(METAL3, 0.6, 0.26, 2, neighbour=0.6))
+        self.assertEqual(result.returncode, 0, result.stdout)
+        self.assertFigure(figures, "metal3_wide_margin_um", 0.02)
+
     def test_metal1_short_run_has_no_rule(self):
         result, figures = self.check(pair(METAL1, 0.31, 0.21, 0.9, length=2))
         self.assertEqual(result.returncode, 0, result.stdout)
