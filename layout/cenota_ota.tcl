@@ -28,7 +28,7 @@ namespace eval buffers {
     variable shared {vdd vss pbias ibias en enb vcp vcn dpo dno}
 
     # Lane x of each net of one buffer, left half
-    variable lanes {gp -1.6 gn -2.2 lim -2.8 vbn -3.4 vbp -4.6 dn -5.2 dp -5.8 sp -7.0 sn -7.6 outx -8.2 out -8.8}
+    variable lanes {gp -1.6 gn -2.2 lim -2.8 vbn -3.4 vbp -4.6 dn -5.2 dp -5.8 sp -7.0 sn -7.6 outx -8.2 out -8.8 nbl -10.0}
     variable shared_lanes {en -4.0 pbias -6.4 vcp -9.4 enb 4.0 ibias 6.4 vcn 9.4}
 
     variable pitch 10.38   ;# finger pitch of the 4/10 arrays
@@ -378,15 +378,17 @@ proc draw_buffers {x0 y0} {
             [list x${buffer}_MDP 1.1 10 1 vbp {vbp dp}] \
             [list x${buffer}_MFP 1 10 2 vbp {lim gp lim}] \
             [list x${buffer}_MT2 2 20 1 pbias {gp vdd}] \
-            [list x${buffer}_MT3 2 20 1 pbias {gp vdd}]]
+            [list x${buffer}_MT3 2 20 1 pbias {gp vdd}] \
+            [list x${buffer}_MBR 2 20 1 pbias {nbl vdd}]]
         set n1($side) [list \
             [list x${buffer}_MOGN 1 1 1 enb {gn vss}] \
             [list x${buffer}_MOBN 1 1 1 enb {vbn vss}] \
             [list x${buffer}_MK1 1 20 1 ibias {out vss}] \
-            [list x${buffer}_ML_1 1 10 8 vbn {lim gn lim gn lim gn lim gn lim}]]
+            [list x${buffer}_ML_1 1 10 8 vbn {lim gn lim gn lim gn lim gn lim}] \
+            [list x${buffer}_MOBL 1 1 1 enb {nbl vss}]]
         set n2($side) [list \
             [list x${buffer}_MDN 1.1 10 1 vbn {vbn dn}] \
-            [list x${buffer}_MB 1 20 1 ibias {gn vss}] \
+            [list x${buffer}_MB 2 10 4 nbl {gn vss gn vss gn}] \
             [list x${buffer}_ML_2 1 10 8 vbn {lim gn lim gn lim gn lim gn lim}]]
         set n3($side) [list \
             [list x${buffer}_MK2 1 20 1 ibias {out vss}] \
@@ -394,7 +396,8 @@ proc draw_buffers {x0 y0} {
         set n4($side) [list \
             [list out_MKN$stage 2 10 1 vcn {outx sn}] \
             [list x${buffer}_M1 5 10 2 in {gp out gp}] \
-            [list x${buffer}_MFN 1 10 2 vbn {gp gn gp}]]
+            [list x${buffer}_MFN 1 10 2 vbn {gp gn gp}] \
+            [list x${buffer}_MBD 2 10 4 nbl {nbl vss nbl vss nbl}]]
     }
 
     # cascode bias, one copy split over the two halves
@@ -408,10 +411,10 @@ proc draw_buffers {x0 y0} {
     set m6_top [expr {$m6_base + ($::buffers::rows - 1) * $row}]
     set y [buffers_channel cm6 [expr {$m6_top + 3.8}] 1 {gn dn sn out}]
     foreach name {n4 n3 n2 n1} channel {cn4 cn3 cn2 cn1} nets {
-        {vss gp in out vbn gn outx vcn sn vcp ibias dno enb}
+        {vss gp in out vbn gn outx vcn sn vcp ibias dno enb nbl}
         {vss ibias out vbp}
-        {vss gn ibias vbn dn lim}
-        {vss gn enb vbn out ibias lim}
+        {vss gn ibias vbn dn lim nbl}
+        {vss gn enb vbn out ibias lim nbl}
     } {
         set half [expr {max([buffers_half_height [set ${name}(1)]], [buffers_half_height [set ${name}(-1)]])}]
         set centre($name) [expr {$y + 0.5 + $half}]
@@ -421,7 +424,7 @@ proc draw_buffers {x0 y0} {
 
     set y [expr {$y + 0.8}]
     foreach name {p2 p1} channel {cp2 cp1} nets {
-        {vdd gp vbp dp lim pbias vcn vcp en dpo}
+        {vdd gp vbp dp lim pbias vcn vcp en dpo nbl}
         {vdd gp vbn pbias en vbp sp outx vcp}
     } {
         set half [expr {max([buffers_half_height [set ${name}(1)]], [buffers_half_height [set ${name}(-1)]])}]

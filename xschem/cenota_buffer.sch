@@ -37,13 +37,22 @@ stays under 4 Isb} 1688 462 0 0 0.2 0.2 {}
 T {25 nA, about
 twice MDN} 1928 382 0 0 0.2 0.2 {}
 T {floating pair
-return, 50 nA} 1808 622 0 0 0.2 0.2 {}
+return, 50 nA,
+a copy of MBD} 1808 622 0 0 0.2 0.2 {}
 T {M6 and its copies
 off with en low} 2048 622 0 0 0.2 0.2 {}
 T {100 fingers of the
 4/10 output copy} 2348 142 0 0 0.2 0.2 {}
 T {100 fingers of the
 4/10 output copy} 2348 622 0 0 0.2 0.2 {}
+T {LOW-OVERDRIVE SINK BIAS} 1500 770 0 0 0.3 0.3 {}
+T {50 nA, the 2/20
+copy of MT1 to MT3} 1588 982 0 0 0.2 0.2 {}
+T {as MB, at 62 nA per
+square, near weak inversion,
+so MB's VDSAT is low} 1588 1142 0 0 0.2 0.2 {}
+T {nbl held at vss
+with en low} 1828 1142 0 0 0.2 0.2 {}
 N 20 0 20 100 {}
 N -40 100 -20 100 {}
 N -40 100 -40 150 {}
@@ -155,6 +164,20 @@ N 1200 680 1800 680 {}
 N 1680 500 1800 500 {}
 N 1800 680 2040 680 {}
 N 1920 500 2040 500 {}
+N 1500 840 1580 840 {}
+N 1580 840 1580 940 {}
+N 1580 970 1580 1020 {}
+N 1580 1020 1580 1070 {}
+N 1520 1100 1540 1100 {}
+N 1520 1020 1520 1100 {}
+N 1520 1020 1580 1020 {}
+N 1580 1020 1820 1020 {}
+N 1820 1020 1820 1070 {}
+N 1820 1020 1880 1020 {}
+N 1580 1100 1580 1200 {}
+N 1820 1100 1820 1200 {}
+N 1500 1200 1580 1200 {}
+N 1580 1200 1820 1200 {}
 C {iopin.sym} -260 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -260 680 0 1 {name=p2 lab=vss}
 C {ipin.sym} -260 260 0 0 {name=p3 lab=in}
@@ -206,9 +229,17 @@ C {lab_pin.sym} 1680 365 0 1 {name=l31 lab=lim}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 340 0 0 {name=MFN l=10u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1970 340 0 1 {name=l32 lab=vss}
 C {lab_pin.sym} 1880 340 0 0 {name=l33 lab=vbn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 580 0 0 {name=MB l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1760 580 0 0 {name=l34 lab=nbias}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 580 0 0 {name=MB l=10u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1760 580 0 0 {name=l34 lab=nbl}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2020 580 0 0 {name=MOGN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2000 580 0 0 {name=l35 lab=enb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2320 100 0 0 {name=M5 l=10u w=400u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2320 580 0 0 {name=M6 l=10u w=400u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 940 0 0 {name=MBR l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 940 0 0 {name=l36 lab=pbias}
+C {lab_pin.sym} 1500 840 0 0 {name=l37 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1100 0 0 {name=MBD l=10u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1100 0 0 {name=MOBL l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 1100 0 0 {name=l38 lab=enb}
+C {lab_pin.sym} 1880 1020 0 1 {name=l39 lab=nbl}
+C {lab_pin.sym} 1500 1200 0 0 {name=l40 lab=vss}

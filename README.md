@@ -157,12 +157,15 @@ triode array on the right below it. The figure is made by layout/plot_layout.py.
 | signoff/ | the sign-off configurations (the ladder, and the drawn OTA alone), the locked limits and the pending list |
 | tests/ | the project's own tests of its measurement code, schematics, extraction merge and rule check; tests/faults/ holds the planted faults |
 | doc/ | the design review table, the crossing runs and the notes on design failures |
+| model/cenota.sv, model/cenota_measure.sv, model/cenota_tb.sv | the real-number model of the ladder, its measurements and its self-checking testbench (Icarus) |
+| benches/model.py, benches/model_fixture.spice | the model bench: the extracted OTA and capacitor banks characterised at a corner, the model's parameter package written, and the model's cutoffs compared with the transistor ladder |
 | doc/datasheet.md, doc/plots.py, doc/characteristics.py | the datasheet, the script of its curve figures and the generator of its characteristics table |
+| doc/model-results.md, doc/model_results.py | the model's records at every corner and their generator |
 
 ## Running
 
-The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `PDK_ROOT` and the `signoff`
-command, which is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run`
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout's Python module, Icarus Verilog
+(iverilog and vvp, for the model), the IHP SG13G2 PDK under `PDK_ROOT` and the `signoff` command, which is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run`
 means signed off; `SIGNOFF OPEN` means that every failing item is on the pending list
 (signoff/pending), and nothing on that list is signed off.
 
@@ -179,6 +182,9 @@ means signed off; `SIGNOFF OPEN` means that every failing item is on the pending
 | `make review` | runs the design review decks (outside CI) |
 | `make datasheet-figures` | draws the datasheet curves into doc/figures/ from the runs under `SIGNOFF_TREE` (build/signoff), at `CORNERS` (tt,ss,ff) |
 | `make datasheet-table` | writes the characteristics table of doc/datasheet.md from the `signoff run` folders of both configurations |
+| `make model` | runs the model bench at tt and prints the model testbench's log |
+| `make model-tb` | runs the model testbench alone on a parameter file (`MODEL_PARAMS`, `MODEL_CODE`) |
+| `make model-records` | runs the model bench and the testbench with its long records at tt, ss and ff, and writes doc/model-results.md (outside CI) |
 | `make test` | the CI run: the project's tests, the rule check, `signoff run` on signoff/cenota_ota.toml and signoff/cenota.toml, then the pending list |
 
 `.ci/run` calls `make test` on a clean clone.

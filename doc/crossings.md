@@ -61,25 +61,26 @@ are derived from a budget rather than read from it:
 ## Block testbenches
 
 A judged figure that misses its limit is marked (missed). The last column counts the judged rows
-that were met.
+that were met. The buffer_tb and outstage_tb tables come from runs on the leaves in which MB has a
+bias of its own (below, Buffer headroom at ff and 70 C), a later circuit than commit 0fb43aa.
 
 | Run | Netlist | Corner | isb_na | isb_3v0_na | isb_3v6_na | headroom_mv | peaking_db | rout_kohm | noise_uv | low_input_i6_ratio | bw_khz | hd3_db | Judged rows |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | | | 240 to 360 | 240 to 360 | 240 to 360 | at least 200 | at most 1 | at most 6.62 | at most 20 | at most 4 | | | |
-| `signoff sim benches/crossings.toml buffer_tb --corner tt` | leaves | tt | 286.5 | 284.6 | 288.8 | 269.6 | 0 | 0.2088 | 12.52 | 3.796 | 201.6 | 80.01 | 8 of 8 |
-| `signoff sim benches/crossings.toml buffer_tb --corner ss_cold` | leaves | ss_cold | 280.8 | 280.8 | 285.1 | 356.6 | 0 | 0.1835 | 12.43 | 3.939 | 244 | 80.11 | 8 of 8 |
-| `signoff sim benches/crossings.toml buffer_tb --corner ff_hot_low` | leaves | ff_hot_low | 289.4 | 289.4 | 293.5 | 148.4 (missed) | 0 | 0.2685 | 12.96 | 3.577 | 131.7 | 82.43 | 7 of 8, headroom_mv 51.6 mV short |
-| `signoff sim benches/crossings.toml buffer_tb --corner ss_bcs` | leaves | ss_bcs | 285.4 | 283.6 | 287.6 | 311.6 | 0 | 0.2099 | 12.93 | 3.806 | 204 | 79.69 | 8 of 8 |
-| `signoff sim benches/crossings.toml buffer_tb --corner ff_wcs` | leaves | ff_wcs | 287.6 | 285.7 | 290.1 | 225.2 | 0 | 0.2077 | 12.11 | 3.784 | 199.3 | 80.32 | 8 of 8 |
+| `signoff sim benches/crossings.toml buffer_tb --corner tt` | leaves | tt | 282.4 | 281.5 | 283.1 | 335.5 | 0 | 0.2138 | 14.86 | 3.813 | 196.7 | 80.25 | 8 of 8 |
+| `signoff sim benches/crossings.toml buffer_tb --corner ss_cold` | leaves | ss_cold | 276.1 | 276.1 | 277.9 | 424.1 | 0 | 0.1894 | 14.92 | 3.961 | 238.8 | 80.06 | 8 of 8 |
+| `signoff sim benches/crossings.toml buffer_tb --corner ff_hot_low` | leaves | ff_hot_low | 288.2 | 288.2 | 289.5 | 213.8 | 0.000001 | 0.2686 | 15.13 | 3.581 | 130.3 | 82.42 | 8 of 8 |
+| `signoff sim benches/crossings.toml buffer_tb --corner ss_bcs` | leaves | ss_bcs | 281 | 280.2 | 281.8 | 379.1 | 0 | 0.2154 | 15.38 | 3.825 | 198.9 | 79.89 | 8 of 8 |
+| `signoff sim benches/crossings.toml buffer_tb --corner ff_wcs` | leaves | ff_wcs | 283.7 | 282.9 | 284.5 | 289.6 | 0 | 0.2121 | 14.34 | 3.799 | 194.7 | 80.57 | 8 of 8 |
 
 | Run | Netlist | Corner | rout_p_gohm | rout_n_gohm | noise_uv | headroom_mv | gm_ns | iq_na | imbalance_p_na | isupply_na | Judged rows |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | | | at least 10 | at least 10 | at most 55 | at least 200 | | | | | |
-| `signoff sim benches/crossings.toml outstage_tb --corner tt` | leaves | tt | 1.02e+05 | 1.02e+05 | 46.43 | 503.4 | 16.4 | 2.86 | 0.01688 | 1081 | 4 of 4 |
-| `signoff sim benches/crossings.toml outstage_tb --corner ss_cold` | leaves | ss_cold | 9.03e+04 | 9.03e+04 | 48.36 | 286.1 | 16.21 | 2.806 | 0.0284 | 1066 | 4 of 4 |
-| `signoff sim benches/crossings.toml outstage_tb --corner ff_hot_low` | leaves | ff_hot_low | 1.89e+04 | 1.89e+04 | 44.46 | 432.5 | 16.37 | 2.889 | 0.001813 | 1089 | 4 of 4 |
-| `signoff sim benches/crossings.toml outstage_tb --corner ss_bcs` | leaves | ss_bcs | 9.76e+04 | 9.76e+04 | 47.59 | 451.4 | 16.27 | 2.85 | 0.02129 | 1078 | 4 of 4 |
-| `signoff sim benches/crossings.toml outstage_tb --corner ff_wcs` | leaves | ff_wcs | 1.04e+05 | 1.04e+05 | 45.27 | 554.9 | 16.53 | 2.87 | 0.01239 | 1084 | 4 of 4 |
+| `signoff sim benches/crossings.toml outstage_tb --corner tt` | leaves | tt | 1.03e+05 | 1.03e+05 | 46.86 | 503 | 16.4 | 2.819 | 0.01014 | 1174 | 4 of 4 |
+| `signoff sim benches/crossings.toml outstage_tb --corner ss_cold` | leaves | ss_cold | 9.27e+04 | 9.27e+04 | 48.72 | 285.7 | 16.21 | 2.759 | 0.02081 | 1158 | 4 of 4 |
+| `signoff sim benches/crossings.toml outstage_tb --corner ff_hot_low` | leaves | ff_hot_low | 1.89e+04 | 1.89e+04 | 45.21 | 432.4 | 16.37 | 2.877 | -0.0003134 | 1187 | 4 of 4 |
+| `signoff sim benches/crossings.toml outstage_tb --corner ss_bcs` | leaves | ss_bcs | 9.96e+04 | 9.96e+04 | 48.03 | 451 | 16.27 | 2.807 | 0.01412 | 1171 | 4 of 4 |
+| `signoff sim benches/crossings.toml outstage_tb --corner ff_wcs` | leaves | ff_wcs | 1.06e+05 | 1.06e+05 | 45.7 | 554.6 | 16.53 | 2.831 | 0.00607 | 1178 | 4 of 4 |
 
 | Run | Netlist | Corner | span | step_max_pct | step_min_pct | vov_code3_mv | vov_code4_mv | op_failures | r_code3_kohm | imid_na | hd3_db | temp_exponent | Judged rows |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -158,12 +159,14 @@ made on commit d706312, whose circuit and extraction equal those of the runs abo
 
 ## Misses and runs without a figure
 
-**Buffer headroom at ff and 70 C.** buffer_tb gives 148.4 mV at ff_hot_low against the 200 mV
-budget, and 149.0 mV in the same testbench at the locked ff corner (3.6 V), so the supply plays no
-part. The device is XMB, the nbias sink on the gate node gn of M6. Its drain sits at the VGS of M6,
-0.337 V at ff and 70 C, against a VDSAT of 0.189 V. The budget names ss, 0 C, 3.0 V as the worst
-case, where the same testbench gives 356.6 mV, but for this device fast and hot is the worst case.
-XMB is still in saturation, and every other judged row of the buffer is met there.
+**Buffer headroom at ff and 70 C.** On commit 0fb43aa buffer_tb gave 148.4 mV at ff_hot_low
+against the 200 mV budget, and 149.0 mV at the locked ff corner (3.6 V). The device was XMB, the
+nbias sink on the gate node gn of M6, whose drain sits at the VGS of M6, 0.337 V at ff and 70 C,
+against a VDSAT of 0.189 V. MB now runs at a sixteenth of its old current density from a diode of
+its own, MBD, fed by MBR, a 2/20 um copy of MT1 to MT3 on pbias. buffer_tb gives 213.8 mV at
+ff_hot_low and 213.9 mV at ff, and every judged row of buffer_tb and outstage_tb is met at every
+crossing (tables above). The cause, the three recorded attempts and the sizes as drawn are in the
+design note Buffer headroom at ff and 70 C.
 
 **Array linearity.** hd3_db of array_tb stays at 38.8 dB to 40.1 dB over the crossings, for
 200 mV peak across the array. It is not judged, because no budget is stated at that amplitude.

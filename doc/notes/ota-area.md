@@ -91,3 +91,10 @@ after the copy need at least 116 slots even in five long rows, which is 6,300 um
 25,300 um2 for the four. The band, CMFB, triode array and top channel as drawn hold 46,600 um2.
 Together that is about 71,900 um2 before any gap in the floorplan, so the budget can only be met
 if the CMFB and the band rows are drawn again as well.
+
+## After the buffer's sink bias
+
+The buffer's headroom fix (design note Buffer headroom at ff and 70 C) adds MBD, MBR and MOBL to
+each buffer and widens MB, which makes band rows n1 and n2 about 1 um taller and adds three tracks
+to the channels. `signoff run signoff/cenota_ota.toml` gives 83,993 um2 for the drawn OTA with
+them, 1,043 um2 more than attempt 3 and 1.20 times the budget.
