@@ -1,6 +1,7 @@
 * CENOTA integrator nodes 1 and 5 alone, each with the OTAs that drive it and its load
 
 .include ../spice/cenota_ota.spice
+.include ../build/xschem/cenota_bias.spice
 
 * SUPPLY AND REFERENCES
 vsup vsupply 0 dc {vdd}
@@ -8,26 +9,24 @@ rsup vsupply vdd 10
 vgnd vss 0 0
 vvcm vcmsource 0 dc {vdd/2}
 rvcm vcmsource vcm 10k
+vrefsupply refsupply 0 dc {vdd}
+iiref refsupply iref dc 1u
+riref refsupply iref 100meg
 ven en 0 dc {vdd}
-venb enb 0 dc 0
 vcode0 b0 0 dc {vdd*(code - 2*floor(code/2))}
 vcode1 b1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode2 b2 0 dc {vdd*floor(code/4)}
 
 * BIAS
-* six 100 nA outputs of the bias block, each a source with 100 Mohm in parallel
-ibias1 vdd ib1 dc 100n
-ibias2 vdd ib2 dc 100n
-ibias3 vdd ib3 dc 100n
-ibias4 vdd ib4 dc 100n
-ibias5 vdd ib5 dc 100n
-ibias6 vdd ib6 dc 100n
-rbias1 vdd ib1 100meg
-rbias2 vdd ib2 100meg
-rbias3 vdd ib3 100meg
-rbias4 vdd ib4 100meg
-rbias5 vdd ib5 100meg
-rbias6 vdd ib6 100meg
+* the bias block feeds the six OTAs; its six other outputs feed the ibias diodes of the OTAs
+* that are not simulated
+xbias vdd vss iref en enb ib1 ib2 ib3 ib4 ib5 ib6 ib0 ib7 ib8 ib9 ib10 ib11 cenota_bias
+xload0 ib0 ib0 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload7 ib7 ib7 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload8 ib8 ib8 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload9 ib9 ib9 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload10 ib10 ib10 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
+xload11 ib11 ib11 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 
 * INPUT
 * preamplifier at vcm through 10 kohm and 10 pF per side

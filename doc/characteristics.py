@@ -16,7 +16,7 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # what each fixture simulates, by the name the deck or script includes
 FIXTURES = {
     "fixture.spice": "extracted OTA, schematic bias and capacitors",
-    "node_fixture.spice": "extracted OTA, ideal bias, schematic capacitors",
+    "node_fixture.spice": "extracted OTA, schematic bias and capacitors",
     "ota_fixture.spice": "extracted OTA, schematic bias",
 }
 

@@ -12,7 +12,7 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "cenota"
 LADDER = "extracted OTA, schematic bias and capacitors"
-NODES = "nodes 1 and 5 alone, extracted OTA, ideal bias, schematic capacitors"
+NODES = "nodes 1 and 5 alone, extracted OTA, schematic bias and capacitors"
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 SIZE = (6.4, 4.0)

@@ -12,12 +12,20 @@ MODELS = pathlib.Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "mode
 
 
 def run_cmloop(cells):
-    """benches/cmloop.sp on the node fixture with a behavioural OTA, at 3.3 V and 27 C."""
+    """benches/cmloop.sp on the node fixture with a behavioural OTA and bias block, at 3.3 V and
+    27 C. The kit diodes on the bias block's unused outputs go as well, because the test loads no
+    MOS models."""
     folder = pathlib.Path(tempfile.mkdtemp(prefix="cmlooptest"))
     fixture = (ROOT / "benches" / "node_fixture.spice").read_text()
+    for include in (".include ../spice/cenota_ota.spice", ".include ../build/xschem/cenota_bias.spice"):
+        if include not in fixture:
+            raise AssertionError(f"node fixture has no line {include}")
     fixture = fixture.replace(".include ../spice/cenota_ota.spice",
                               f".lib {MODELS}/cornerCAP.lib cap_typ\n.include {cells}\n"
                               ".param vdd=3.3 code=3\n.temp 27")
+    fixture = fixture.replace(".include ../build/xschem/cenota_bias.spice",
+                              f".include {CASES / 'standin_loop_bias.spice'}")
+    fixture = "\n".join(line for line in fixture.splitlines() if not line.startswith("xload"))
     (folder / "node_fixture.spice").write_text(fixture)
     (folder / "cmloop.sp").write_text((ROOT / "benches" / "cmloop.sp").read_text())
     result = subprocess.run(["ngspice", "-b", "cmloop.sp"], cwd=folder, capture_output=True, text=True)
