@@ -56,9 +56,10 @@ doc/figures/%_schematic.svg: xschem/%.sch xschem/plot_schematic.py
 # datasheet curves and characteristics from the sign-off runs under SIGNOFF_TREE
 SIGNOFF_TREE ?= build/signoff
 CORNERS ?= tt,ss,ff
+TWO_TONE ?= $(SIGNOFF_TREE)/cenota/spec/model/tt/model_spectrum.dat
 datasheet-figures:
 	@python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --user --quiet matplotlib
-	python3 doc/plots.py $(SIGNOFF_TREE) --corners $(CORNERS)
+	python3 doc/plots.py $(SIGNOFF_TREE) --corners $(CORNERS) --two-tone $(TWO_TONE)
 
 datasheet-table:
 	python3 doc/characteristics.py --run signoff/cenota.toml=$(SIGNOFF_TREE)/cenota \

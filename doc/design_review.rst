@@ -65,9 +65,13 @@ comes from the schematic netlists at tt, 27 C, unless it says otherwise.
    * - DR-5
      - The model's capacitance taken from drawn area misses the MIM corner by 10%.
      - breaks a row
-     - Not built yet: the model takes each node's C from an AC simulation of its bank at the
-       corner.
-     - To come with the model, at ss and ff, with a unit test of the extraction.
+     - The model bench takes each node's C from an AC simulation of its bank, with its loads and
+       the OTA pins, at the corner that signoff gives, so the MIM corner is in the model.
+     - `make model-records` on commit 1169b1d (Model records): C3 is 21.783 pF at tt, 23.906 pF
+       at ss and 19.660 pF at ff, and model_cutoff stays within 1.26%, 1.18% and 1.67% at tt, ss
+       and ff in `signoff run signoff/cenota.toml` on commit 63cc003. tests/test_model_measure.py
+       checks the bank measurement against one MIM capacitor at the kit's corners (1.1 times
+       nominal at cap_wcs).
    * - DR-6
      - A class-A correction of +-2 Iq at the outputs costs about 78 uV of noise per OTA.
      - degrades margin
@@ -209,9 +213,12 @@ row says otherwise.
        device per finger (which also lands at 0.25 V instead of vcm), 15.9 s with the fingers
        merged. Every ladder bench of the CI run simulates the merged netlist.
 
-The drawn OTA covers 99,729 um2 (signoff's figure cenota_ota.area_um2), 1.42 times the plan's
-0.07 mm2: the four 100-finger arrays of M5 and M6 with their dummies and tap rows take about
-56,000 um2 of the buffer region alone, and the three regions are joined through a 26 um channel.
+The drawn OTA covers 83,993 um2 (signoff's figure cenota_ota.area_um2 from `signoff run
+signoff/cenota_ota.toml` on commit 1169b1d), 1.20 times the plan's 0.07 mm2: the four 100-finger
+arrays of M5 and M6, in nine rows of 14 fingers with their dummies and tap rows, take about
+25,300 um2 at the least, and the three regions are joined through a channel of Metal3 tracks at
+1.2 um pitch. Three recorded attempts at the area and the floor that analysis gives are in the
+design note Area of the drawn OTA.
 The matching the layout gives each ratio:
 
 - The output copies (1/100) and the class-AB diodes (the Isb multiple) are fingers of the same
@@ -222,5 +229,6 @@ The matching the layout gives each ratio:
   centroids with the base.
 - The CMFB's four input devices form a common-centroid quad, and its output copies alternate
   finger by finger.
-- In the extracted netlist bufp and bufn carry 628.7 fF and 616.5 fF (1.9% apart), outp and outn
-  19.09 fF each, and the gate nodes of the two buffers match within 0.01%.
+- In the extracted netlist of commit 1169b1d (build/extracted/cenota_ota.spice, the capacitors
+  on each net summed) bufp and bufn carry 600.7 fF and 594.6 fF (1.0% apart), outp and outn
+  19.74 fF each, and the gate nodes of the two buffers match within 0.01%.

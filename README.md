@@ -39,13 +39,13 @@ iref, en ---> cenota_bias ---> ibias0..11, one per OTA        code[2:0], vcm ---
 
 ## Results
 
-The figures below come from the whole CI run (`bash .ci/run` with an empty HOME) on a clean clone
-of commit 0fed56d, with a copy of the locked limits beside it. It took 16.7 minutes on 8 cores
-(1003 s), against the 30 minutes the project aims at (earlier runs on commits b9e1ba0 and 09fa997
-took 17.8 and 18.8 minutes and gave the same figures), and ended in SIGNOFF PASS for
-signoff/cenota_ota.toml and SIGNOFF OPEN for signoff/cenota.toml, whose only failing item is the
-model row on the pending list. The project's tests gave 80 passed, 0 failed, the rule check passed,
-and both planted faults were caught. Nothing on the pending list is signed off.
+The figures below come from `signoff run signoff/cenota.toml` and `signoff run
+signoff/cenota_ota.toml` on commit 63cc003, run locally on 8 cores (15.7 minutes for the ladder),
+and both ended in SIGNOFF PASS; all three planted faults were caught. The whole CI run (`bash
+.ci/run` with an empty HOME) on a clean clone of the commit that carries this text gave the same
+verdicts, 143 passed and 0 failed in the project's tests, and a passing rule check. The [CENOTA
+datasheet](doc/datasheet.md) gives every row with its minimum, typical and maximum over the corners,
+generated from the same runs, with the typical curves and the leaf schematics.
 
 Every OTA instance of every ladder bench simulates the drawn OTA as extracted (capacitance only,
 parallel fingers merged by layout/merge_fingers.py); the bias block, the capacitor banks and the
@@ -53,49 +53,58 @@ ladder top are schematic. signoff therefore reports the ladder rows as "on the s
 table marks them "extracted OTA". The corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C, wcs passives)
 and ff (3.6 V, 70 C, bcs passives); the trimmed rows run at 0 C and 70 C with 3.0 V and 3.6 V on
 every corner's process after the code is chosen at 27 C and 3.3 V, and the mismatch rows use ten
-fixed seeds at each corner. No figure comes from a model.
+fixed seeds at each corner. Only the model row compares a figure of the real-number model, with
+the extracted OTA ladder.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff after trim | 200 Hz to 300 Hz | 223.5 Hz to 278.4 Hz | ff 70 C 3.0 V, tt 0 C 3.6 V | extracted OTA | met |
+| -3 dB cutoff after trim | 200 Hz to 300 Hz | 223.4 Hz to 278.4 Hz | ff 70 C 3.0 V, tt 0 C 3.6 V | extracted OTA | met |
 | attenuation at 1 kHz | at least 45 dB | 57.3 dB | tt 0 C 3.6 V | extracted OTA | met |
 | passband gain at 10 Hz | -1 dB to 1 dB | -0.013 dB | ff 70 C 3.6 V | extracted OTA | met |
-| code span (code 7 over code 0) | 2.0 to 2.45 | 2.219 | tt | extracted OTA | met |
-| largest code step | at most 18% | 13.4% | tt | extracted OTA | met |
+| code span (code 7 over code 0) | 2.0 to 2.45 | 2.220 | tt | extracted OTA | met |
+| largest code step | at most 18% | 13.5% | tt | extracted OTA | met |
 | smallest code step | at least 5% | 10.6% | tt | extracted OTA | met |
 | HD3, 100 mVpp at 50 Hz | at least 40 dB (50 dB stretch at tt) | 60.9 dB (68.1 dB at tt) | ff | extracted OTA | met |
-| input-referred noise, 0.5 Hz to 250 Hz | at most 300 uVrms | 102.3 uVrms | ff | extracted OTA | met |
-| differential PSRR at 100 Hz, ten samples | at least 40 dB (60 dB stretch at tt) | 67.4 dB (69.9 dB at tt) | ff sample 10 | extracted OTA | met |
-| untrimmed output offset, ten samples a corner | reported | 1.6 mV to 11.7 mV | | extracted OTA | measured |
-| CMFB loop phase margin, every code | at least 55 deg | 81.8 deg | ff code 3 | extracted OTA | met |
-| buffer peaking, codes 0 and 7 | at most 1 dB | 0.008 dB | ss code 0 | extracted OTA | met |
-| start-up to 20 mV of vcm | at most 5 ms | 0.346 ms | ss | extracted OTA | met |
-| power, code 3 | at most 80 uW | 66.1 uW | tt | extracted OTA | met |
-| model cutoff against transistors | at most 5% | | | | model not built, pending |
+| input-referred noise, 0.5 Hz to 250 Hz | at most 300 uVrms | 102.9 uVrms | ff | extracted OTA | met |
+| differential PSRR at 100 Hz, ten samples | at least 40 dB (60 dB stretch at tt) | 70.7 dB (73.1 dB at tt) | ff sample 9 | extracted OTA | met |
+| untrimmed output offset, ten samples a corner | reported | 1.1 mV to 19.6 mV | | extracted OTA | measured |
+| CMFB loop phase margin, every code | at least 55 deg | 81.7 deg | ff code 3 | extracted OTA | met |
+| buffer peaking, codes 0 and 7 | at most 1 dB | 0.000001 dB | tt code 7 | extracted OTA | met |
+| start-up to 20 mV of vcm | at most 5 ms | 0.342 ms | ss | extracted OTA | met |
+| power, code 3 | at most 80 uW | 69.9 uW | tt | extracted OTA | met |
+| model cutoff against transistors, worst code | at most 5% | 1.67% (1.26% at tt) | ff | model against the extracted OTA ladder | met |
+| model common mode at every code of its transistor sweep | at most 20 mV | 3.07 mV | ss | extracted OTA | met (project row) |
 | OTA gm at code 7 over code 0 (cenota_ota) | 2.0 to 2.45 | 2.187 to 2.204 | ff | extracted OTA | met |
-| recovery after 1 ms at vss | at most 5 ms | 0.142 ms | ss | extracted OTA | met (project row) |
-| en low for 2 ms, node common modes back | at most 5 ms | 0.099 ms | ss | extracted OTA | met (project row) |
-| en low for 2 ms, tone amplitude 20 ms later | at most 1% | 0.0003% | ff | extracted OTA | met (project row) |
-| supply current with en low | at most 100 nA | 14.8 nA | ff | extracted OTA | met (project row) |
-| buffer standby current over 3.0 V to 3.6 V | at most 20% | 2.1% | ss | extracted OTA | met (project row) |
-| supply injection of one OTA, ten samples | at most 70 pA/V | 11.5 pA/V | ff sample 6 | extracted OTA | met (project row) |
-| node common modes before each measurement | at most 20 mV | 14.5 mV | ss psrr sample 10 | extracted OTA | met (project rows) |
+| recovery after 1 ms at vss | at most 5 ms | 0.140 ms | ss | extracted OTA | met (project row) |
+| en low for 2 ms, node common modes back | at most 5 ms | 0.101 ms | ss | extracted OTA | met (project row) |
+| en low for 2 ms, tone amplitude 20 ms later | at most 1% | 0.0002% | tt | extracted OTA | met (project row) |
+| supply current with en low | at most 100 nA | 15.5 nA | ff | extracted OTA | met (project row) |
+| buffer standby current over 3.0 V to 3.6 V | at most 20% | 1.3% | ss | extracted OTA | met (project row) |
+| supply injection of one OTA, ten samples | at most 70 pA/V | 8.0 pA/V | ff sample 10 | extracted OTA | met (project row) |
+| node common modes before each measurement | at most 20 mV | 14.9 mV | ss psrr sample 5 | extracted OTA | met (project rows) |
 
 At tt the eight codes give 166.8, 189.1, 211.5, 233.9, 263.2, 298.6, 334.3 and 370.2 Hz, and the
-trim search picks code 4 at tt, 5 at ss and 2 at ff. The planted circuit fault (the b1 branch
-drawn with the b0 branch's two unit fingers, in the schematic and the layout) was caught by
-code_step_min, and the planted layout fault (the gate of the b1 switch on the b0 track) by LVS.
+trim search picks code 4 at tt, 5 at ss and 2 at ff. The two planted circuit faults were caught by
+the code step rows: the b1 branch drawn with the b0 branch's two unit fingers, in the schematic and
+the layout, by code_step_min, and the b2 mirror's reference sink MN2R drawn at 10 um instead of
+40 um by code_step_max. The second moves the model's GM_4 from 17.80 nS to 30.75 nS and A3_4 from
+0.310 to 0.105 per V2 (`signoff sim signoff/cenota.toml model --corner tt` on a patched copy of
+commit 1169b1d, against the model bench of the runs above). The planted layout fault (the gate of
+the b1 switch on the b0 track) was caught by LVS.
 
 The drawn OTA (signoff/cenota_ota.toml) has no DRC violation in the kit's deck, matches its
-schematic in LVS (129 devices, 15 ports) and covers 99,729 um2, 1.42 times the plan's 0.07 mm2.
-The project's rule check (layout/rule_check.py) puts every N+ area within 12.95 um of a substrate
-tie (LU.b, at most 20 um), with 0.030 um of margin on the wide Metal1 spacing and 0.210 um on
-Metal2. The crossing runs outside CI are in doc/crossings.md, and the design review in
-doc/design_review.rst.
+schematic in LVS (135 devices, 15 ports) and covers 83,993 um2, 1.20 times the plan's 0.07 mm2. The
+project's rule check (layout/rule_check.py) puts every N+ area within 12.95 um of a substrate tie
+(LU.b, at most 20 um), finds no wide Metal1 within 1.22 um of another line, and leaves 0.110 um of
+margin on the wide Metal2 spacing and 0.260 um on Metal3. The crossing runs outside CI are in [Runs
+at the crossings](doc/crossings.md), and the design review in [Design review
+findings](doc/design_review.rst).
 
-The open items are in signoff/pending: the model, its row and fault, and the datasheet, which come
-next; the buffer's headroom at ff and 70 C in the crossing runs (148 mV against the plan's 200 mV,
-the device still in saturation); and the drawn area over the plan's budget.
+The one open item in signoff/pending is the drawn area over the plan's budget of 70,000 um2.
+Three recorded attempts brought it from 99,729 um2 to 82,950 um2 before the buffer's sink bias
+added 1,043 um2, and the design note Area of the drawn OTA puts the floor near 71,900 um2 unless
+the CMFB and the band rows are drawn again. It is a budget of the plan, not a row of the
+specification, so signoff does not judge it.
 
 ## Ports
 

@@ -3,8 +3,8 @@
 CENOTA is signed off at three locked corners: tt (3.3 V, 27 C), ss (3.0 V, 0 C, wcs passives) and
 ff (3.6 V, 70 C, bcs passives). The ranges of 3.0 V to 3.6 V and 0 C to 70 C also allow corners
 that none of these reaches: slow transistors cold, fast transistors hot at the low supply, and
-passives skewed against the transistors. We ran every block testbench and the ladder's start-up,
-enable and common-mode loop benches once at each of these crossings, outside CI, with the
+passives skewed against the transistors. Every block testbench and the ladder's start-up,
+enable and common-mode loop benches were run once at each of these crossings, outside CI, with the
 configuration benches/crossings.toml. Every figure below comes from runs on the circuit of commit
 0fb43aa (the drawn OTA of commit 9314f91 and its extraction), unless its table names a later
 commit with the same circuit.

@@ -8,9 +8,9 @@ The array gates follow the midpoint, because the replica diode sits between VG a
 - The sampled method was checked on an ideal cubic (i = v + 0.01 v^3 at 200 mV peak), which gave 80.0 dB against 80 dB expected.
 - In a side run outside the project, 15 base units alone were driven with VG from an ideal source. With VG = mid + 1.37 V the HD3 was 42.6 dB. With VG held at a fixed 2.27 V, or at the true common mode plus 1.37 V, it was 64.5 dB. The gate tracking of the midpoint is therefore the main cause, and mobility effects limit a fixed gate to about 64 dB.
 
-## What we tried
+## What was tried
 
-We placed a hold stage between the replica and the array gates: a PMOS level shift down from VG, a pseudo-resistor (PMOS pair) into a 1 pF cap_cmim, and a matched PMOS follower back up to VG. It removes the tracking at signal frequencies while VG still equals mid plus VGS(replica) at DC. We did not keep it for three reasons:
+A hold stage was placed between the replica and the array gates: a PMOS level shift down from VG, a pseudo-resistor (PMOS pair) into a 1 pF cap_cmim, and a matched PMOS follower back up to VG. It removes the tracking at signal frequencies while VG still equals mid plus VGS(replica) at DC. It was not kept, for three reasons:
 
 - The operating point did not converge without a nodeset on the hold node, and every transient-op fallback gave a wrong state.
 - The hold node is set only by gmin and leakage, so its DC value was uncertain by several mV in ngspice. In silicon the junction leakage decides it.

@@ -4,7 +4,7 @@ The first cut of cenota_bias used cascodes of the mirror unit size (2/10 um) and
 
 The cause is the cascode gate net pc. Its thirteen cascode gates couple it up with the supply ramp, and only the 25 nA of MN2 pulls it back down, at about 17 mV/us. While pc is high the reference cascode MPRC is off, so MN1 drags pb low and every output copy is driven hard until pc arrives.
 
-We shortened the cascodes (MPRC and MOC0 to MOC11) to 2/2 um, which cuts the load on pc by five, and made MPC2 2/8 um so that it keeps the current density of the cascodes. The copies still see about 0.8 V across them.
+The cascodes (MPRC and MOC0 to MOC11) became 2/2 um, which cuts the load on pc by five, and MPC2 became 2/8 um so that it keeps the current density of the cascodes. The copies still see about 0.8 V across them.
 
 | Corner | Start-up to 2% | Output at 3.0 V | Output at 3.6 V |
 |---|---|---|---|

@@ -2,7 +2,7 @@
 
 The class-AB buffer returns the 50 nA of its floating pair to vss through MB, a copy of nbias whose
 drain is the gate node gn of M6. buffer_tb prints headroom_mv, the least |vds| - |vdss| over the
-drain-end devices of each stack, and we hold it to the plan's 200 mV at every crossing of
+drain-end devices of each stack, and it is held to the plan's 200 mV at every crossing of
 benches/crossings.toml. On the leaves of commit 6200767 it reads 148.4 mV at ff_hot_low and
 149.0 mV at the locked ff corner (3.6 V), and MB is the least device at every crossing.
 

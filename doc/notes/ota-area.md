@@ -1,8 +1,8 @@
 # Area of the drawn OTA
 
 The plan gives each OTA at most 0.07 mm2 (70,000 um2) of layout. The first drawn cenota_ota
-(commit 6200767) covered 99,729 um2. We made three changes to layout/cenota_ota.tcl, each on top
-of the one before, and brought it to 82,950 um2. No device, size or connection changed. LVS still
+(commit 6200767) covered 99,729 um2. Three changes to layout/cenota_ota.tcl, each on top
+of the one before, brought it to 82,950 um2. No device, size or connection changed. LVS still
 matches 129 devices and 15 ports.
 
 ## Where the area goes
