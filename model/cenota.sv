@@ -133,7 +133,8 @@ module cenota
   endtask
 
   // PINS
-  // The circuit holds every node in its disabled state, so en low clears the ladder at once.
+  // With en low every output copy is off and each node keeps its charge, so the ladder stops
+  // where it was and resumes from there when en rises.
   // Icarus 13 returns 1 from $isunknown of a concatenation of these ports even when every bit is
   // known, so the test uses the XOR reduction, which is X when any bit is X or Z.
   task automatic check_pins(input bit changed);
@@ -144,10 +145,6 @@ module cenota
       vout = NAN;
     end else begin
       input_error = 1'b0;
-      if (!en) begin
-        foreach (v[k]) v[k] = 0.0;
-        if (!param_error) vout = 0.0;
-      end
     end
   endtask
 

@@ -13,6 +13,9 @@ module cenota_tb;
   localparam real TOLERANCE = 1.0e-3;     // model against the parameters
   localparam real AMPLITUDE = 50.0e-3;    // V, 100 mVpp differential per tone
   localparam int ERROR_CASES = 4;
+  localparam real HOLD_TOLERANCE = 1.0e-6;  // V, output drift with en low
+  localparam int RESUME_STEPS = 5;          // samples after en rises that must start from the hold
+  localparam real RESUME_TOLERANCE = 0.05;  // of the held value
 
   real  vin = 0.0;
   logic code0 = 1'b0;
@@ -73,12 +76,19 @@ module cenota_tb;
     {code2, code1, code0} = value[2:0];
   endtask
 
+  // The model holds its nodes with en low, as the circuit does, so every record starts from rest
+  // by clearing them the way a power-up leaves them.
   task automatic restart();
     vin = 0.0;
     en = 1'b0;
     run_steps(1);
+    for (int k = 1; k <= 5; k++) dut.v[k] = 0.0;
     en = 1'b1;
   endtask
+
+  function automatic real magnitude(input real x);
+    return x < 0.0 ? -x : x;
+  endfunction
 
   function automatic int steps_in(input real length);
     return $rtoi(length / STEP + 0.5);
@@ -233,8 +243,9 @@ module cenota_tb;
   endtask
 
   // ENABLE
-  // A 50 Hz tone runs on while en is low for 2 ms, and its amplitude after settling must match
-  // the amplitude before.
+  // A 50 Hz tone runs on while en is low for 2 ms. The output must stay at its value when en fell,
+  // start again from that value when en rises, and carry the tone at its old amplitude after
+  // settling.
   task automatic tone_step(inout int n);
     vin = AMPLITUDE * $sin(2.0 * PI * 50.0 * n * STEP);
     run_steps(1);
@@ -243,7 +254,7 @@ module cenota_tb;
 
   task automatic enable_case();
     int n = 0;
-    real first, second, change, magnitude, peak = 0.0;
+    real first, second, change, held, deviation, drift = 0.0, resume = 0.0;
 
     set_code(code);
     restart();
@@ -255,15 +266,25 @@ module cenota_tb;
     end
     first = tone_amplitude(record, STEP, 50.0);
 
+    // en falls near a crest, so that a cleared node cannot pass for a held one
+    for (int k = 0; k < steps_in(20.0e-3) && !(magnitude(vout) > 0.8 * first); k++)
+      tone_step(n);
+    held = vout;
+
     en = 1'b0;
     repeat (steps_in(2.0e-3)) begin
       tone_step(n);
-      magnitude = vout < 0.0 ? -vout : vout;
-      if (!(magnitude <= peak)) peak = magnitude;
+      deviation = magnitude(vout - held);
+      if (!(deviation <= drift)) drift = deviation;
     end
 
     en = 1'b1;
-    repeat (steps_in(SETTLE)) tone_step(n);
+    repeat (RESUME_STEPS) begin
+      tone_step(n);
+      deviation = magnitude(vout - held);
+      if (!(deviation <= resume)) resume = deviation;
+    end
+    repeat (steps_in(SETTLE) - RESUME_STEPS) tone_step(n);
     foreach (record[k]) begin
       tone_step(n);
       record[k] = vout;
@@ -272,9 +293,15 @@ module cenota_tb;
     vin = 0.0;
 
     change = second / first - 1.0;
-    figure("en_off_peak_v", peak);
+    figure("en_held_v", held);
+    figure("en_hold_drift_v", drift);
+    figure("en_resume_step_v", resume);
     figure("en_recovery_error_pct", 100.0 * change);
-    check(peak == 0.0, "output exactly zero while en is low");
+    check(finite(held) && finite(first) && magnitude(held) > 0.8 * first,
+          "en falls near a crest of the tone");
+    check(finite(drift) && drift < HOLD_TOLERANCE, "output held within 1 uV while en is low");
+    check(finite(resume) && resume < RESUME_TOLERANCE * magnitude(held),
+          "output starts from the held value when en rises");
     check(finite(change) && change * change < 1.0e-8, "tone back within 0.01% after en rises");
   endtask
 

@@ -233,7 +233,15 @@ class ModelBench(unittest.TestCase):
             self.assertTrue(30 < self.figures[name] < 100, name)
         for name in ("im3_40_rise_db", "im3_100_rise_db", "hd3_rise_db"):
             self.assertAlmostEqual(self.figures[name], 12.0, delta=1.0)
-        self.assertEqual(self.figures["en_off_peak_v"], 0.0)
+
+    def test_enable_holds_and_resumes(self):
+        # en falls where the 50 mV tone, at unity gain, is past 80% of its crest
+        held = abs(self.figures["en_held_v"])
+        self.assertTrue(0.038 < held <= 0.0501, held)
+        self.assertEqual(self.figures["en_hold_drift_v"], 0.0)
+        self.assertGreater(self.figures["en_resume_step_v"], 0.0)
+        self.assertLess(self.figures["en_resume_step_v"], 0.05 * held)
+        self.assertLess(abs(self.figures["en_recovery_error_pct"]), 0.01)
 
     def test_step_file_gives_the_same_cutoff(self):
         records = {}
@@ -299,6 +307,31 @@ class BrokenRuns(unittest.TestCase):
         self.assertIn("cannot write the step file", result.stdout)
         self.assertIn("cenota_tb: FAIL 1 checks", result.stdout)
         self.assertNotIn("fc_model_code0_hz", figures)
+
+    def test_model_that_clears_its_nodes_fails(self):
+        # a copy of the model with the planted bug of tests/cases/model_clears_nodes.patch
+        if shutil.which("patch") is None:
+            raise AssertionError("patch is not installed")
+        folder = tempfile.TemporaryDirectory(prefix="modelbug")
+        self.addCleanup(folder.cleanup)
+        copy = pathlib.Path(folder.name) / "cenota.sv"
+        shutil.copy(MODEL / "cenota.sv", copy)
+        bug = CASES / "model_clears_nodes.patch"
+        applied = subprocess.run(["patch", "--forward", str(copy), str(bug)], capture_output=True,
+                                 text=True)
+        self.assertEqual(applied.returncode, 0, applied.stdout + applied.stderr)
+        self.assertNotEqual(copy.read_text(), (MODEL / "cenota.sv").read_text())
+
+        sources = [CASES / "cenota_params_nominal.sv", MODEL / "cenota_measure.sv", copy,
+                   MODEL / "cenota_tb.sv"]
+        result, image = compile_bench(sources, folder.name)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        result, figures = run_bench(image)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("check failed: output held within 1 uV while en is low", result.stdout)
+        self.assertIn("check failed: output starts from the held value when en rises", result.stdout)
+        self.assertIn("cenota_tb: FAIL 2 checks", result.stdout)
+        self.assertAlmostEqual(figures["en_hold_drift_v"], abs(figures["en_held_v"]), delta=1e-12)
 
     def test_code_out_of_range_fails(self):
         result, image = self.build(CASES / "cenota_params_nominal.sv")
