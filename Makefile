@@ -66,7 +66,7 @@ datasheet-table:
 	  --run signoff/cenota_ota.toml=$(SIGNOFF_TREE)/cenota_ota
 
 # typical code sweep, eight cutoffs
-sweep: netlists
+sweep: netlists extracted
 	signoff sim signoff/cenota.toml sweep --corner tt
 
 # block testbenches at tt
