@@ -18,14 +18,12 @@ vcode1 b1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
 vcode2 b2 0 dc {vdd*floor(code/4)}
 
 * BIAS
-* the bias block feeds the six OTAs; its six other outputs feed the ibias diodes of the OTAs
+* the bias block feeds the eight OTAs; its four other outputs feed the ibias diodes of the OTAs
 * that are not simulated
 xbias vdd vss iref en enb ib1 ib2 ib3 ib4 ib5 ib6 ib0 ib7 ib8 ib9 ib10 ib11 cenota_bias
 xload0 ib0 ib0 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload7 ib7 ib7 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload8 ib8 ib8 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
-xload9 ib9 ib9 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
-xload10 ib10 ib10 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload11 ib11 ib11 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 
 * INPUT
@@ -56,6 +54,13 @@ xm1n v1n vss cap_cmim w=25.77u l=25.77u m=1
 xw1p v1p vss cparasitic c=50f
 xw1n v1n vss cparasitic c=50f
 
+* G12 as the gate load of node 1, driving node 2 held at vcm
+* The held nodes copy vcm through controlled sources, so that the output current of G12 does not
+* flow into the 10 kohm of the vcm feed.
+xg12  vdd vss v1p v1n v2p v2n v2p v2n vcm ib10 b0 b1 b2 en enb cenota_ota
+ehold2p v2p 0 vcm 0 1
+ehold2n v2n 0 vcm 0 1
+
 * NODE 5
 * G45 and GL with the 0.5 pF output loads; node 4 is held at vcm
 xg45  vdd vss vcm vcm v5p v5n s5p s5n vcm ib5 b0 b1 b2 en enb cenota_ota
@@ -72,3 +77,8 @@ xw5p v5p vss cparasitic c=50f
 xw5n v5n vss cparasitic c=50f
 cloadp v5p vss 0.5p
 cloadn v5n vss 0.5p
+
+* G54 as the gate load of node 5, driving node 4 held at vcm
+xg54  vdd vss v5n v5p v4p v4n v4p v4n vcm ib9 b0 b1 b2 en enb cenota_ota
+ehold4p v4p 0 vcm 0 1
+ehold4n v4n 0 vcm 0 1
