@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 LEAVES := cenota_buffer cenota_array cenota_outstage cenota_cmfb cenota_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BLOCKS := buffer outstage array cmfb bias
+BLOCKS := buffer outstage array cmfb bias ota
 
 .PHONY: all netlists layout extracted rules figures schematic-figures datasheet-figures datasheet-table sweep blocks crossings review model model-tb model-records unit signoff test clean
 

@@ -1,4 +1,4 @@
-* CENOTA supply power at code 3, then supply current with en low, from one transient
+* CENOTA supply power at code 7, the highest-current code, then supply current with en low, from one transient
 
 .include fixture.spice
 vsup vsupply 0 dc {vdd} sin({vdd} 5m 100)
@@ -12,6 +12,7 @@ let vsupply = @vsup[dc]
 let bit = vsupply
 alter vcode0 dc = $&bit
 alter vcode1 dc = $&bit
+alter vcode2 dc = $&bit
 
 * EN FALLS AT 12 MS
 * a 10 us edge given as 21 points 0.5 us apart, as in the enable bench
@@ -25,7 +26,7 @@ while k <= 20
   let k = k + 1
 end
 alter @ven[pwl] = [ $edge ]
-save vsupply vsup#branch vcm outp outn xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n xdut.v4p xdut.v4n
+save vsupply vsup#branch refsupply vrefsupply#branch vcm outp outn xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n xdut.v4p xdut.v4n
 tran 10u 24m
 
 * COMMON MODE AT THE OPERATING POINT
@@ -42,10 +43,16 @@ let cmmv = 1000*cmworst
 echo "cm_err_mv = $&cmmv"
 
 * ENABLED
-* one ripple period, 2 ms after the operating point
+* one ripple period, 2 ms after the operating point; iref's own supply is counted with vdd's
 let pdd = -v(vsupply)*i(vsup)
+let pref = -v(refsupply)*i(vrefsupply)
 meas tran pavg avg pdd from=2m to=12m
-let power = 1e6*pavg
+meas tran prefavg avg pref from=2m to=12m
+let supplyuw = 1e6*pavg
+let refuw = 1e6*prefavg
+let power = supplyuw + refuw
+echo "power_vdd_uw = $&supplyuw"
+echo "power_iref_uw = $&refuw"
 echo "power_uw = $&power"
 
 * DISABLED

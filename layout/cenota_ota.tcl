@@ -373,13 +373,13 @@ proc draw_buffers {x0 y0} {
             [list x${buffer}_MOGP 1 1 1 en {gp vdd}] \
             [list x${buffer}_MOBP 1 1 1 en {vbp vdd}] \
             [list x${buffer}_MT1 2 20 1 pbias {gp vdd}] \
-            [list x${buffer}_MSN 2 80 1 pbias {vbn vdd}]]
+            [list x${buffer}_MSN 1.88 80 1 pbias {vbn vdd}] \
+            [list x${buffer}_MT3 2 20 1 pbias {gp vdd}]]
         set p2($side) [list \
             [list x${buffer}_MDP 1.1 10 1 vbp {vbp dp}] \
             [list x${buffer}_MFP 1 10 2 vbp {lim gp lim}] \
             [list x${buffer}_MT2 2 20 1 pbias {gp vdd}] \
-            [list x${buffer}_MT3 2 20 1 pbias {gp vdd}] \
-            [list x${buffer}_MBR 2 20 1 pbias {nbl vdd}]]
+            [list x${buffer}_MBR 2 40 1 pbias {nbl vdd}]]
         set n1($side) [list \
             [list x${buffer}_MOGN 1 1 1 enb {gn vss}] \
             [list x${buffer}_MOBN 1 1 1 enb {vbn vss}] \
@@ -389,21 +389,21 @@ proc draw_buffers {x0 y0} {
         set n2($side) [list \
             [list x${buffer}_MDN 1.1 10 1 vbn {vbn dn}] \
             [list x${buffer}_MB 2 10 4 nbl {gn vss gn vss gn}] \
-            [list x${buffer}_ML_2 1 10 8 vbn {lim gn lim gn lim gn lim gn lim}]]
+            [list x${buffer}_ML_2 1 10 7 vbn {lim gn lim gn lim gn lim gn}]]
         set n3($side) [list \
             [list x${buffer}_MK2 1 20 1 ibias {out vss}] \
-            [list x${buffer}_MSP 1 80 1 ibias {vbp vss}]]
+            [list x${buffer}_MSP 0.94 80 1 ibias {vbp vss}]]
         set n4($side) [list \
             [list out_MKN$stage 2 10 1 vcn {outx sn}] \
             [list x${buffer}_M1 5 10 2 in {gp out gp}] \
             [list x${buffer}_MFN 1 10 2 vbn {gp gn gp}] \
-            [list x${buffer}_MBD 2 10 4 nbl {nbl vss nbl vss nbl}]]
+            [list x${buffer}_MBD 2 10 2 nbl {nbl vss nbl}]]
     }
 
     # cascode bias, one copy split over the two halves
-    lappend p2(1) {out_MBN 2 40 1 pbias {vcn vdd}}
+    lappend p2(1) {out_MBN 1 40 1 pbias {vcn vdd}}
     lappend p2(-1) {out_MDP1 2 10 1 dpo {dpo vdd}} {out_MDP2 2 10 1 vcp {vcp dpo}} {out_MOCP 1 1 1 en {vcp vdd}}
-    lappend n4(1) {out_MBP 1 40 1 ibias {vcp vss}}
+    lappend n4(1) {out_MBP 0.5 40 1 ibias {vcp vss}}
     lappend n4(-1) {out_MDN1 1 10 1 vcn {vcn dno}} {out_MDN2 1 10 1 dno {dno vss}} {out_MOCN 1 1 1 enb {vcn vss}}
 
     # VERTICAL PLAN
@@ -1164,11 +1164,11 @@ proc draw_cmfb {x0 y0} {
     cmfb_mos MOIB n 1 1 71.9 $y
     cmfb_mos MOVL n 1 1 75.08 $y
     cmfb_mos MNB n 1 10 78.26 $y
-    cmfb_mos MNP n 1 10 90.44 $y
-    cmfb_mos MLC n 4 2 102.62 $y
-    cmfb_mos MLCN n 4 2 106.8 $y
-    cmfb_mos MHLN1 n 1 10 110.98 $y
-    cmfb_mos MHLN2 n 1 10 123.16 $y
+    cmfb_mos MNP n 1 20 90.44 $y
+    cmfb_mos MLC n 4 2 112.62 $y
+    cmfb_mos MLCN n 4 2 116.8 $y
+    cmfb_mos MHLN1 n 1 10 120.98 $y
+    cmfb_mos MHLN2 n 1 10 133.16 $y
     foreach {name left right} {
         MHLP2 vss hdp  MHLP1 hdp vss  MLCP ldp senp  MLR lm ls
         MOZ z vss  MOIB nb vss  MOVL vl vss  MNB nb vss  MNP pbias vss
@@ -1195,11 +1195,11 @@ proc draw_cmfb {x0 y0} {
     cmfb_mos MOY p 1 1 76.5 $y
     cmfb_mos MOVH p 1 1 79.68 $y
     cmfb_mos MOPB p 1 1 82.86 $y
-    cmfb_mos MPB p 2 10 86.04 $y
-    cmfb_mos MHC p 8 2 98.22 $y
-    cmfb_mos MHCN p 8 2 102.4 $y
-    cmfb_mos MLLN1 p 2 10 106.58 $y
-    cmfb_mos MLLN2 p 2 10 118.76 $y
+    cmfb_mos MPB p 2 20 86.04 $y
+    cmfb_mos MHC p 8 2 108.22 $y
+    cmfb_mos MHCN p 8 2 112.4 $y
+    cmfb_mos MLLN1 p 2 10 116.58 $y
+    cmfb_mos MLLN2 p 2 10 128.76 $y
     foreach {name left right} {
         MLLP2 vdd ldp  MLLP1 ldp vdd  MHCP hdp senp  MOX x vdd  MOY y vdd
         MOPB pbias vdd  MPB pbias vdd  MHCN senn hdn  MLLN1 vdd ldn  MLLN2 ldn vdd

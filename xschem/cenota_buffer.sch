@@ -13,8 +13,10 @@ M5 fingers} 100 78 0 0 0.2 0.2 {}
 T {MFP at half current,
 widened to trim
 Isb to 300 nA} 28 338 0 0 0.2 0.2 {}
-T {12.5 nA} 28 622 0 0 0.2 0.2 {}
-T {12.5 nA} 468 142 0 0 0.2 0.2 {}
+T {11.7 nA, sets Isb
+near 250 nA} 28 622 0 0 0.2 0.2 {}
+T {11.7 nA, sets Isb
+near 250 nA} 468 142 0 0 0.2 0.2 {}
 T {MFN at half current, widened
 to trim Isb to 300 nA} 468 462 0 0 0.2 0.2 {}
 T {4 of the 100 M6 fingers} 468 622 0 0 0.2 0.2 {}
@@ -31,14 +33,14 @@ T {M5 and its copies
 off with en low} 1488 142 0 0 0.2 0.2 {}
 T {25 nA, about
 twice MDP} 1688 302 0 0 0.2 0.2 {}
-T {8 x MFN, caps MFP
-at 8 x MFN so M6
+T {7.5 x MFN, caps MFP
+at 7.5 x MFN so M6
 stays under 4 Isb} 1688 462 0 0 0.2 0.2 {}
 T {25 nA, about
 twice MDN} 1928 382 0 0 0.2 0.2 {}
 T {floating pair
 return, 50 nA,
-a copy of MBD} 1808 622 0 0 0.2 0.2 {}
+twice MBD} 1808 622 0 0 0.2 0.2 {}
 T {M6 and its copies
 off with en low} 2048 622 0 0 0.2 0.2 {}
 T {100 fingers of the
@@ -46,9 +48,9 @@ T {100 fingers of the
 T {100 fingers of the
 4/10 output copy} 2348 622 0 0 0.2 0.2 {}
 T {LOW-OVERDRIVE SINK BIAS} 1500 770 0 0 0.3 0.3 {}
-T {50 nA, the 2/20
+T {25 nA, the 2/40
 copy of MT1 to MT3} 1588 982 0 0 0.2 0.2 {}
-T {as MB, at 62 nA per
+T {half of MB, at 62 nA per
 square, near weak inversion,
 so MB's VDSAT is low} 1588 1142 0 0 0.2 0.2 {}
 T {nbl held at vss
@@ -192,13 +194,13 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MD5 l=10u w=16u ng=4 m=1 model=sg
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 420 0 0 {name=MDP l=10u w=1.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 70 420 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=dp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 580 0 0 {name=MSP l=80u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 580 0 0 {name=MSP l=80u w=0.94u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 580 0 0 {name=l13 lab=nbias}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 420 0 0 {name=MOBP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 420 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 300 350 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 300 470 0 1 {name=l16 lab=vbp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 100 0 0 {name=MSN l=80u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 100 0 0 {name=MSN l=80u w=1.88u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 100 0 0 {name=l17 lab=pbias}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 420 0 0 {name=MDN l=10u w=1.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 510 420 0 1 {name=l18 lab=vss}
@@ -222,7 +224,7 @@ C {lab_pin.sym} 1440 100 0 0 {name=l26 lab=en}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1660 260 0 0 {name=MFP l=10u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1730 260 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1640 260 0 0 {name=l28 lab=vbp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1660 420 0 0 {name=ML l=10u w=16u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1660 420 0 0 {name=ML l=10u w=15u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1730 420 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 1640 420 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 1680 365 0 1 {name=l31 lab=lim}
@@ -235,10 +237,10 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2020 580 0 0 {name=MOGN l=1u w=1u ng=1 m=1 model=
 C {lab_pin.sym} 2000 580 0 0 {name=l35 lab=enb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2320 100 0 0 {name=M5 l=10u w=400u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2320 580 0 0 {name=M6 l=10u w=400u ng=100 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 940 0 0 {name=MBR l=20u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 940 0 0 {name=MBR l=40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 940 0 0 {name=l36 lab=pbias}
 C {lab_pin.sym} 1500 840 0 0 {name=l37 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1100 0 0 {name=MBD l=10u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1100 0 0 {name=MBD l=10u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1100 0 0 {name=MOBL l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1100 0 0 {name=l38 lab=enb}
 C {lab_pin.sym} 1880 1020 0 1 {name=l39 lab=nbl}

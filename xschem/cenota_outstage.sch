@@ -8,8 +8,8 @@ T {CASCODE BIAS} -60 -70 0 0 0.3 0.3 {}
 T {OUTPUT COPIES} 840 -70 0 0 0.3 0.3 {}
 T {two diodes set
 the copy drain} 115 78 0 0 0.2 0.2 {}
-T {25 nA} 28 622 0 0 0.2 0.2 {}
-T {25 nA} 468 142 0 0 0.2 0.2 {}
+T {13 nA} 28 622 0 0 0.2 0.2 {}
+T {13 nA} 468 142 0 0 0.2 0.2 {}
 T {two diodes put the copy
 drain near the M6 drain} 468 462 0 0 0.2 0.2 {}
 T {cascodes off
@@ -110,12 +110,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MDP1 l=10u w=2u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MDP2 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 70 260 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 20 190 0 1 {name=l14 lab=dp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 580 0 0 {name=MBP l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 580 0 0 {name=MBP l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 580 0 0 {name=l15 lab=nbias}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 100 0 0 {name=MOCP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 100 0 0 {name=l16 lab=en}
 C {lab_pin.sym} 240 310 0 1 {name=l17 lab=vcp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 100 0 0 {name=MBN l=40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 100 0 0 {name=MBN l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 100 0 0 {name=l18 lab=pbias}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 420 0 0 {name=MDN1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 510 420 0 1 {name=l19 lab=vss}
