@@ -15,8 +15,8 @@ alter vcode1 dc = $&bit
 
 * TONE AND EN
 * en falls at 40 ms and rises at 42 ms, each edge 10 us. Each edge is given as 21 points 0.5 us
-* apart, so that no time step jumps across the point where the hold switches take over, which
-* ngspice fails to converge on.
+* apart, because with one 10 us ramp ngspice stopped at ss with "timestep too small" 2 us into
+* the fall, even with en squared in the bias block.
 alter @vdrive[sin] = [ 0 50m 50 ]
 set edge = ( 0 $&vs )
 let k = 0
@@ -44,8 +44,18 @@ let e2 = abs((v(xdut.v2p) + v(xdut.v2n))/2 - vref)
 let e3 = abs((v(xdut.v3p) + v(xdut.v3n))/2 - vref)
 let e4 = abs((v(xdut.v4p) + v(xdut.v4n))/2 - vref)
 let e5 = abs((v(outp) + v(outn))/2 - vref)
-meas tran drift max e1 from=40m to=42m
-let driftmv = 1000*drift
+meas tran drift1 max e1 from=40m to=42m
+meas tran drift2 max e2 from=40m to=42m
+meas tran drift3 max e3 from=40m to=42m
+meas tran drift4 max e4 from=40m to=42m
+meas tran drift5 max e5 from=40m to=42m
+let drifts = vector(5)
+let drifts[0] = drift1
+let drifts[1] = drift2
+let drifts[2] = drift3
+let drifts[3] = drift4
+let drifts[4] = drift5
+let driftmv = 1000*vecmax(drifts)
 echo "disabled_cm_mv = $&driftmv"
 
 * SETTLING AFTER EN RISES

@@ -20,7 +20,7 @@ vcode2 b2 0 dc {vdd*floor(code/4)}
 * BIAS
 * the bias block feeds the six OTAs; its six other outputs feed the ibias diodes of the OTAs
 * that are not simulated
-xbias vdd vss iref en enb ib1 ib2 ib3 ib4 ib5 ib6 ib0 ib7 ib8 ib9 ib10 ib11 cenota_bias
+xbias vdd vss iref en en_ota enb ib1 ib2 ib3 ib4 ib5 ib6 ib0 ib7 ib8 ib9 ib10 ib11 cenota_bias
 xload0 ib0 ib0 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload7 ib7 ib7 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload8 ib8 ib8 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
@@ -41,10 +41,10 @@ csn inn vss 10p
 * NODE 1
 * Gin twice, Gs and G21; node 2 is held at vcm
 * vinj1p and vinj1n sit between the node and every sense input; iinj1p and iinj1n feed the sense side
-xgin1 vdd vss inp inn v1p v1n s1p s1n vcm ib1 b0 b1 b2 en enb cenota_ota
-xgin2 vdd vss inp inn v1p v1n s1p s1n vcm ib2 b0 b1 b2 en enb cenota_ota
-xgs   vdd vss v1n v1p v1p v1n s1p s1n vcm ib3 b0 b1 b2 en enb cenota_ota
-xg21  vdd vss vcm vcm v1p v1n s1p s1n vcm ib4 b0 b1 b2 en enb cenota_ota
+xgin1 vdd vss inp inn v1p v1n s1p s1n vcm ib1 b0 b1 b2 en_ota enb cenota_ota
+xgin2 vdd vss inp inn v1p v1n s1p s1n vcm ib2 b0 b1 b2 en_ota enb cenota_ota
+xgs   vdd vss v1n v1p v1p v1n s1p s1n vcm ib3 b0 b1 b2 en_ota enb cenota_ota
+xg21  vdd vss vcm vcm v1p v1n s1p s1n vcm ib4 b0 b1 b2 en_ota enb cenota_ota
 vinj1p s1p v1p dc 0 ac 0
 vinj1n s1n v1n dc 0 ac 0
 iinj1p 0 s1p dc 0 ac 0
@@ -58,8 +58,8 @@ xw1n v1n vss cparasitic c=50f
 
 * NODE 5
 * G45 and GL with the 0.5 pF output loads; node 4 is held at vcm
-xg45  vdd vss vcm vcm v5p v5n s5p s5n vcm ib5 b0 b1 b2 en enb cenota_ota
-xgl   vdd vss v5n v5p v5p v5n s5p s5n vcm ib6 b0 b1 b2 en enb cenota_ota
+xg45  vdd vss vcm vcm v5p v5n s5p s5n vcm ib5 b0 b1 b2 en_ota enb cenota_ota
+xgl   vdd vss v5n v5p v5p v5n s5p s5n vcm ib6 b0 b1 b2 en_ota enb cenota_ota
 vinj5p s5p v5p dc 0 ac 0
 vinj5n s5n v5n dc 0 ac 0
 iinj5p 0 s5p dc 0 ac 0

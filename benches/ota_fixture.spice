@@ -18,7 +18,7 @@ vcode2 b2 0 dc {vdd*floor(code/4)}
 
 * BIAS
 * the eleven other outputs feed the ibias diodes of the OTAs that are not simulated
-xbias vdd vss iref en enb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
+xbias vdd vss iref en en_ota enb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
 xload1 ib1 ib1 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload2 ib2 ib2 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload3 ib3 ib3 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
@@ -43,6 +43,6 @@ csn inn vss 10p
 
 * OTA
 * the outputs are held at the reference and read as currents; the sense inputs see them
-xota vdd vss inp inn outp outn outp outn vcm ib0 b0 b1 b2 en enb cenota_ota
+xota vdd vss inp inn outp outn outp outn vcm ib0 b0 b1 b2 en_ota enb cenota_ota
 voutp outp vcmsource dc 0
 voutn outn vcmsource dc 0

@@ -834,6 +834,26 @@ proc draw_array {x0 y0} {
     array_hwire m1 [expr {75.34 - $mng_gate}] [expr {$x_ibias + 0.2}] $gy_n2 0.16
     array_via1 $x_ibias $gy_n2
 
+    # midpoint holds beside MOVG, each drain on its own Metal3 rail to its bus
+    set hold_x 32.0
+    set rail_y [expr {$y_n2 + 1.2}]
+    foreach name {MOMID MOM0A MOM0B MOM1A MOM1B} net {mid mid0a mid0b mid1a mid1b} {
+        lassign [array_device nmos $name 1 1 $hold_x $y_n2] hold_left hold_right pad gy_hold hold_gate
+        array_via1 $hold_left $y_n2
+        array_vwire m2 $hold_left $y_n2 $y_ptap 0.3
+        array_via1 $hold_left $y_ptap
+        array_via1 $hold_right $y_n2
+        array_vwire m2 $hold_right $y_n2 $rail_y 0.4
+        array_via2 $hold_right $rail_y
+        set x_bus [dict get $bus_x $net]
+        array_hwire m3 $hold_right $x_bus $rail_y 0.3
+        array_via2 $x_bus $rail_y
+        array_vwire m2 $x_bus [lindex $unit_rows end] $rail_y 0.6
+        set hold_x [expr {$hold_x + 2.5}]
+        set rail_y [expr {$rail_y - 0.6}]
+    }
+    array_hwire m1 $x_enb [expr {$hold_x - 2.5 + $hold_gate}] $gy_n2 0.16
+
     # substrate tap and rails under the PMOS row
     array_tap p $array_left 93.0 $y_ptap
     array_hwire m1 [expr {$x_vss_left - 0.2}] 93.0 $y_ptap 0.3

@@ -26,6 +26,32 @@ def run_enable(lines=None, source=None):
     return result, figures
 
 
+def run_enable_deck(drifts):
+    """benches/enable.sp on the ladder fixture with a stand-in filter whose five node common
+    modes move by the given amounts (V) while en is low, at 3.3 V."""
+    folder = pathlib.Path(tempfile.mkdtemp(prefix="enabledeck"))
+    cells = (CASES / "standin_enable_cells.spice.in").read_text()
+    for index, drift in enumerate(drifts, 1):
+        cells = cells.replace(f"DRIFT{index}", drift)
+    (folder / "cells.spice").write_text(cells)
+    fixture = (ROOT / "benches" / "fixture.spice").read_text()
+    if ".include ../spice/cenota.spice" not in fixture:
+        raise AssertionError("ladder fixture has no line .include ../spice/cenota.spice")
+    fixture = fixture.replace(".include ../spice/cenota.spice", ".include cells.spice\n.param vdd=3.3")
+    (folder / "fixture.spice").write_text(fixture)
+    (folder / "enable.sp").write_text((ROOT / "benches" / "enable.sp").read_text())
+    result = subprocess.run(["ngspice", "-b", "enable.sp"], cwd=folder, capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator and name.replace("_", "").isalnum():
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                pass
+    return result, figures
+
+
 def tone_record(before, after, ripple=0.0):
     """50 Hz with one amplitude up to 40 ms and another from 42 ms, 100 Hz ripple on top."""
     lines = []
@@ -70,6 +96,23 @@ class EnableAmplitude(unittest.TestCase):
         result, figures = run_enable(tone_record(0.05, 0.05)[:3001])
         self.assertEqual(result.returncode, 1)
         self.assertIn("does not cover", result.stderr)
+
+
+class DisabledDrift(unittest.TestCase):
+    def test_node1_worst(self):
+        result, figures = run_enable_deck(["0.1", "0.03", "0.05", "0.03", "0.03"])
+        self.assertEqual(result.returncode, 0, result.stdout[-2000:])
+        self.assertAlmostEqual(figures["disabled_cm_mv"], 100, delta=0.5)
+
+    def test_node3_worst(self):
+        result, figures = run_enable_deck(["0.05", "0.03", "0.1", "0.03", "0.03"])
+        self.assertEqual(result.returncode, 0, result.stdout[-2000:])
+        self.assertAlmostEqual(figures["disabled_cm_mv"], 100, delta=0.5)
+
+    def test_output_node_worst_and_downwards(self):
+        result, figures = run_enable_deck(["0.03", "0.03", "0.03", "0.03", "-0.08"])
+        self.assertEqual(result.returncode, 0, result.stdout[-2000:])
+        self.assertAlmostEqual(figures["disabled_cm_mv"], 80, delta=0.5)
 
 
 if __name__ == "__main__":

@@ -32,6 +32,10 @@ T {1/4 unit keeps the b2
 overhead at 25 nA} 2328 462 0 0 0.2 0.2 {}
 T {1 + 1/4 unit, returns
 the extra IG} 1668 462 0 0 0.2 0.2 {}
+T {MIDPOINT HOLDS} -40 830 0 0 0.3 0.3 {}
+T {each channel midpoint at vss with en low;
+1/1 as the other holds sinks the channel
+charge as fast as MOVG pulls the gate} 940 900 0 0 0.2 0.2 {}
 N 20 260 70 260 {}
 N 20 420 70 420 {}
 N 20 580 70 580 {}
@@ -159,6 +163,21 @@ N 1940 40 2100 40 {}
 N 2160 0 2320 0 {}
 N 1220 350 1660 350 {}
 N 1660 500 1900 500 {}
+N 20 900 20 930 {}
+N 20 960 20 1020 {}
+N -40 960 -20 960 {}
+N 200 900 200 930 {}
+N 200 960 200 1020 {}
+N 140 960 160 960 {}
+N 380 900 380 930 {}
+N 380 960 380 1020 {}
+N 320 960 340 960 {}
+N 560 900 560 930 {}
+N 560 960 560 1020 {}
+N 500 960 520 960 {}
+N 740 900 740 930 {}
+N 740 960 740 1020 {}
+N 680 960 700 960 {}
 C {iopin.sym} -300 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 760 0 1 {name=p2 lab=vss}
 C {iopin.sym} -300 180 0 1 {name=p3 lab=ra}
@@ -223,3 +242,23 @@ C {lab_pin.sym} 1860 420 0 0 {name=l39 lab=nbias}
 C {lab_pin.sym} 1660 500 0 0 {name=l40 lab=sw2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 580 0 0 {name=MS2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 580 0 0 {name=l41 lab=b2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=MOMID l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 900 0 1 {name=l42 lab=mid}
+C {lab_pin.sym} -40 960 0 0 {name=l43 lab=enb}
+C {lab_pin.sym} 20 1020 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 960 0 0 {name=MOM0A l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 900 0 1 {name=l45 lab=mid0a}
+C {lab_pin.sym} 140 960 0 0 {name=l46 lab=enb}
+C {lab_pin.sym} 200 1020 0 1 {name=l47 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 960 0 0 {name=MOM0B l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 900 0 1 {name=l48 lab=mid0b}
+C {lab_pin.sym} 320 960 0 0 {name=l49 lab=enb}
+C {lab_pin.sym} 380 1020 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 960 0 0 {name=MOM1A l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 900 0 1 {name=l51 lab=mid1a}
+C {lab_pin.sym} 500 960 0 0 {name=l52 lab=enb}
+C {lab_pin.sym} 560 1020 0 1 {name=l53 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 960 0 0 {name=MOM1B l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 900 0 1 {name=l54 lab=mid1b}
+C {lab_pin.sym} 680 960 0 0 {name=l55 lab=enb}
+C {lab_pin.sym} 740 1020 0 1 {name=l56 lab=vss}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {ENABLE} -60 -70 0 0 0.3 0.3 {}
+T {ENABLE} -60 790 0 0 0.3 0.3 {}
 T {REFERENCE} 220 -70 0 0 0.3 0.3 {}
 T {PMOS BIAS} 680 -70 0 0 0.3 0.3 {}
 T {OUTPUTS} 1560 -70 0 0 0.3 0.3 {}
@@ -28,16 +28,14 @@ twelve outputs} 1560 346 0 0 0.2 0.2 {}
 T {copy of MPR} 1835 78 0 0 0.2 0.2 {}
 T {cascode, holds
 2% over supply} 1748 302 0 0 0.2 0.2 {}
-N 20 0 20 100 {}
-N 20 260 20 330 {}
-N -40 100 -20 100 {}
-N -40 100 -40 180 {}
-N -40 180 -40 260 {}
-N -40 260 -20 260 {}
-N -300 180 -40 180 {}
-N 20 130 20 200 {}
-N 20 200 20 230 {}
-N 20 200 80 200 {}
+T {long stacks hold the crossing
+current near 3 uA on a 10 us en} -200 1280 0 0 0.2 0.2 {}
+T {three times wide, so the two
+thresholds sit about vdd/2} -200 880 0 0 0.2 0.2 {}
+T {weak feedback gives
+0.8 V of hysteresis} 160 1010 0 0 0.2 0.2 {}
+T {1u channels switch the holds of
+twelve OTAs in tens of ns} 300 1240 0 0 0.2 0.2 {}
 N 280 580 280 680 {}
 N 420 550 420 680 {}
 N 600 580 600 680 {}
@@ -118,22 +116,70 @@ N 740 0 920 0 {}
 N 600 680 920 680 {}
 N 920 0 1220 0 {}
 N 1220 0 1420 0 {}
+N -300 1070 -40 1070 {}
+N -40 900 -20 900 {}
+N -40 1000 -20 1000 {}
+N -40 1140 -20 1140 {}
+N -40 1240 -20 1240 {}
+N -40 900 -40 1000 {}
+N -40 1000 -40 1070 {}
+N -40 1070 -40 1140 {}
+N -40 1140 -40 1240 {}
+N 20 840 20 900 {}
+N 20 930 20 950 {}
+N 20 950 20 970 {}
+N 20 1000 70 1000 {}
+N 20 1030 20 1080 {}
+N 20 1080 20 1110 {}
+N 20 1140 70 1140 {}
+N 20 1170 20 1190 {}
+N 20 1190 20 1210 {}
+N 20 1240 20 1300 {}
+N 20 950 120 950 {}
+N 120 950 120 960 {}
+N 120 1020 120 1050 {}
+N 120 990 170 990 {}
+N 80 990 80 1080 {}
+N 80 1080 80 1160 {}
+N 20 1080 80 1080 {}
+N 80 1160 140 1160 {}
+N 20 1190 180 1190 {}
+N 180 1100 180 1130 {}
+N 180 1160 230 1160 {}
+N 80 1080 260 1080 {}
+N 260 960 280 960 {}
+N 260 1160 280 1160 {}
+N 260 960 260 1080 {}
+N 260 1080 260 1160 {}
+N 320 900 320 960 {}
+N 320 1160 320 1220 {}
+N 320 990 320 1060 {}
+N 320 1060 320 1130 {}
+N 320 1060 400 1060 {}
+N 400 1060 460 1060 {}
+N 400 1060 400 1020 {}
+N 460 960 500 960 {}
+N 460 1160 500 1160 {}
+N 460 960 460 1060 {}
+N 460 1060 460 1160 {}
+N 540 900 540 960 {}
+N 540 1160 540 1220 {}
+N 540 990 540 1060 {}
+N 540 1060 540 1130 {}
+N 540 1060 620 1060 {}
 C {iopin.sym} -300 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 680 0 1 {name=p2 lab=vss}
 C {ipin.sym} -300 470 0 0 {name=p3 lab=iref}
-C {ipin.sym} -300 180 0 0 {name=p4 lab=en}
+C {ipin.sym} -300 1070 0 0 {name=p4 lab=en}
+C {opin.sym} 1980 400 0 0 {name=p7 lab=en_out}
 C {opin.sym} 1980 440 0 0 {name=p5 lab=enb}
 C {opin.sym} 1980 340 0 0 {name=p6 lab=ibias[0..11]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=MIP l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 260 0 0 {name=MIN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 80 200 0 1 {name=l8 lab=enb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 580 0 0 {name=MOFF l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 580 0 0 {name=l9 lab=enb}
 C {sg13g2_pr/cap_cpara.sym} 420 520 0 0 {name=CWREF model=cparasitic C=10f spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 580 0 0 {name=MR[0..9] l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 100 0 0 {name=MUC l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 100 0 0 {name=l10 lab=en}
+C {lab_pin.sym} 700 100 0 0 {name=l10 lab=en_out}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 100 0 0 {name=MPC1 l=40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 260 0 0 {name=MPC2 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 970 260 0 1 {name=l11 lab=vdd}
@@ -148,7 +194,7 @@ C {lab_pin.sym} 1270 260 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1220 180 0 1 {name=l16 lab=pr}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 580 0 0 {name=MN1 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MUB l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 100 0 0 {name=l17 lab=en}
+C {lab_pin.sym} 1380 100 0 0 {name=l17 lab=en_out}
 C {sg13g2_pr/cap_cpara.sym} 1520 300 2 1 {name=CWPB model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1520 250 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 1520 340 0 1 {name=l19 lab=pb}
@@ -156,3 +202,30 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1720 100 0 0 {name=MO[0..11] l=10u w=2u ng=1 m=1 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 260 0 0 {name=MOC[0..11] l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1790 260 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 1740 180 0 1 {name=l21 lab=po[0..11]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MSP1 l=20u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MSP2 l=20u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1140 0 0 {name=MSN2 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1240 0 0 {name=MSN1 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 990 0 0 {name=MSPF l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 1160 0 0 {name=MSNF l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 960 0 0 {name=MEP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1160 0 0 {name=MEN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 960 0 0 {name=MBP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1160 0 0 {name=MBN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 840 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 70 1000 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 70 1140 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 20 1300 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 120 1050 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 170 990 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 180 1100 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 230 1160 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 320 900 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} 320 1220 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 400 1020 0 1 {name=l32 lab=en_out}
+C {lab_pin.sym} 540 900 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 540 1220 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 620 1060 0 1 {name=l35 lab=enb}
+C {lab_pin.sym} 20 1060 0 0 {name=l36 lab=trip}
+C {lab_pin.sym} 20 960 0 0 {name=l37 lab=stackp}
+C {lab_pin.sym} 20 1180 0 0 {name=l38 lab=stackn}

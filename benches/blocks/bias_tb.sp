@@ -15,7 +15,7 @@ vss vss 0 0
 iref 0 iref dc 1u
 rref iref 0 100meg
 
-XDUT vdd vss iref en enb o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 cenota_bias
+XDUT vdd vss iref en en_out enb o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 cenota_bias
 
 * OTA BIAS DIODES
 * One ammeter and one diode per output, with the route to each OTA as wire load.

@@ -13,7 +13,7 @@ ven en 0 dc {vdd}
 vcode0 b0 0 dc {vdd}
 vcode1 b1 0 dc {vdd}
 vcode2 b2 0 dc 0
-xbias vdd 0 iref en enb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
+xbias vdd 0 iref en en_ota enb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
 xload1 ib1 ib1 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
 
 * ONE OTA, EACH BLOCK ON ITS OWN AMMETER

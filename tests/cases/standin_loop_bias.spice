@@ -1,7 +1,8 @@
 * Behavioural stand-in for the bias block in the common-mode loop test. It is no part of CENOTA:
-* each output sources 100 nA into 7 Mohm, and enb sits at vss as it does with en high.
-.subckt cenota_bias vdd vss iref en enb ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 ibias9 ibias10 ibias11
+* each output sources 100 nA into 7 Mohm, and en_out and enb sit at vdd and vss as they do with en high.
+.subckt cenota_bias vdd vss iref en en_out enb ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 ibias9 ibias10 ibias11
 venb enb vss 0
+venout en_out vdd 0
 i0 vdd ibias0 dc 100n
 r0 ibias0 vss 7meg
 i1 vdd ibias1 dc 100n
