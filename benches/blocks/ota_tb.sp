@@ -25,7 +25,7 @@ vcode2 b2 0 {vdd*floor(code/4)}
 * BIAS BLOCK
 * ibias0 feeds the OTA, the other eleven outputs feed diodes as the OTAs that are not here
 vbiasblock vdd dbias 0
-xbias dbias vss iref en enb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
+xbias dbias vss iref en en_ota enb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
 xload1 ib1 ib1 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload2 ib2 ib2 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload3 ib3 ib3 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
@@ -49,11 +49,11 @@ vcmfb vdd dcmfb 0
 XMNB ib0 ib0 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 XMNP pbias ib0 vss vss sg13_hv_nmos w=1u l=20u ng=1 m=1
 XMPB pbias pbias dlocal dlocal sg13_hv_pmos w=2u l=20u ng=1 m=1
-xbufp dbufp vss vcm bufp gpp gnp ib0 pbias en enb cenota_buffer
-xbufn dbufn vss vcm bufn gpn gnn ib0 pbias en enb cenota_buffer
-xarray darray vss bufp bufn b0 b1 b2 ib0 pbias en enb cenota_array
-xout dout vss gpp gnp gpn gnn outp outn ib0 pbias en enb cenota_outstage
-xcmfb dcmfb vss outp outn vcm bufp bufn ib0 pbias en enb cenota_cmfb
+xbufp dbufp vss vcm bufp gpp gnp ib0 pbias en_ota enb cenota_buffer
+xbufn dbufn vss vcm bufn gpn gnn ib0 pbias en_ota enb cenota_buffer
+xarray darray vss bufp bufn b0 b1 b2 ib0 pbias en_ota enb cenota_array
+xout dout vss gpp gnp gpn gnn outp outn ib0 pbias en_ota enb cenota_outstage
+xcmfb dcmfb vss outp outn vcm bufp bufn ib0 pbias en_ota enb cenota_cmfb
 voutp outp vcm 0
 voutn outn vcm 0
 
