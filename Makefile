@@ -9,7 +9,7 @@ LEAVES := cenota_buffer cenota_array cenota_outstage cenota_cmfb cenota_bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BLOCKS := buffer outstage array cmfb bias
 
-.PHONY: all netlists layout extracted rules figures schematic-figures datasheet-figures datasheet-table sweep blocks crossings review model model-tb model-records unit signoff test clean
+.PHONY: all netlists layout extracted rules figures schematic-figures datasheet-figures datasheet-table sweep blocks crossings review model model-tb model-records two-tone long-transient unit signoff test clean
 
 all: netlists sweep
 
@@ -141,6 +141,31 @@ model-records: netlists extracted
 	    > build/model/$$corner/records.log || exit 1; \
 	done
 	python3 doc/model_results.py build/model doc/model-results.md
+
+# TWO TONES AND LONG TRANSIENTS
+# Outside CI. Each bench bisects the code table as the trim does, then runs its transient.
+TONE_RUNS := build/signoff/tone_runs.sim
+RECORD_COMMIT = $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')
+
+# IM3 of 60 Hz and 80 Hz on the extracted ladder at tt, kept beside the model records, and
+# doc/model-results.md written again when those are there
+two-tone: netlists extracted
+	signoff sim benches/tone_runs.toml two_tone --corner tt
+	@mkdir -p build/model/tt
+	cp $(TONE_RUNS).two_tone/spec/two_tone/tt/command.log build/model/tt/two_tone.log
+	@echo "$(RECORD_COMMIT)" > build/model/tt/two_tone.commit
+	@if [ -f build/model/ff/records.log ]; then python3 doc/model_results.py build/model doc/model-results.md; \
+	else echo "no model records in build/model: run make model-records to write doc/model-results.md"; fi
+
+# the 0.6 s ECG-like run with mains and a 500 Hz artefact, on the sparse solver
+LONG_CORNERS ?= tt
+long-transient: netlists extracted
+	@mkdir -p build/long
+	@for corner in $(LONG_CORNERS); do \
+	  signoff sim benches/tone_runs.toml long_transient --corner $$corner || exit 1; \
+	  cp $(TONE_RUNS).long_transient/spec/long_transient/$$corner/command.log build/long/$$corner.log; \
+	  echo "$(RECORD_COMMIT)" > build/long/$$corner.commit; \
+	done
 
 unit:
 	python3 tests/run.py

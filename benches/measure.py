@@ -294,3 +294,52 @@ def worst_ratio_pct(model, reference):
         if error > worst:
             worst_key, worst = key, error
     return worst, worst_key
+
+
+# TONES ON A GRID
+
+GRID_HZ = 20.0
+
+
+def grid_tone(times, values, frequency, start, periods, grid=GRID_HZ):
+    """Amplitude of a tone on a frequency grid, over a whole number of grid periods from start."""
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods < 1:
+        raise MeasureError(f"a window must hold a whole number of {grid:g} Hz periods, not {periods!r}")
+    harmonic = frequency / grid
+    if not (math.isfinite(harmonic) and harmonic >= 1 and abs(harmonic - round(harmonic)) < 1e-9):
+        raise MeasureError(f"{frequency} Hz is not on the {grid:g} Hz grid")
+    amplitude = tone(times, values, frequency, start, start + periods / grid)
+    if not math.isfinite(amplitude):
+        raise MeasureError(f"the record gives no finite amplitude at {frequency:g} Hz")
+    return amplitude
+
+
+def im3_db(times, values, start, periods, low=60.0, high=80.0):
+    """Third-order products of two equal tones, each below its neighbouring tone, in dB.
+
+    The window holds whole periods of 20 Hz. Returns (low tone over 2 low - high, high tone over
+    2 high - low, amplitudes by frequency).
+    """
+    if not 0 < low < high < 2 * low:
+        raise MeasureError(f"tones {low:g} Hz and {high:g} Hz put no product on each side")
+    lower, upper = 2 * low - high, 2 * high - low
+    amplitudes = {frequency: grid_tone(times, values, frequency, start, periods)
+                  for frequency in (lower, low, high, upper)}
+    larger = max(amplitudes[low], amplitudes[high])
+    if not larger > 0 or min(amplitudes[low], amplitudes[high]) < larger / 2:
+        raise MeasureError("a tone is missing from the record, or the two differ by over 6 dB")
+    if amplitudes[lower] <= 0 or amplitudes[upper] <= 0:
+        raise MeasureError("a product is exactly zero, the record is not a simulation")
+    return (20 * math.log10(amplitudes[low] / amplitudes[lower]),
+            20 * math.log10(amplitudes[high] / amplitudes[upper]), amplitudes)
+
+
+def tone_gain_db(drive, response, frequency, start, periods, grid=GRID_HZ):
+    """Gain from one record to another at one grid frequency, in dB. Each is (times, values)."""
+    into = grid_tone(*drive, frequency, start, periods, grid)
+    out = grid_tone(*response, frequency, start, periods, grid)
+    if into <= 0:
+        raise MeasureError(f"no drive at {frequency:g} Hz")
+    if out <= 0:
+        raise MeasureError(f"response at {frequency:g} Hz is exactly zero, the record is not a simulation")
+    return 20 * math.log10(out / into)

@@ -10,6 +10,7 @@ CORNERS = ["tt", "ss", "ff"]
 CODES = range(8)
 LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 LEVELS = [20, 50, 100, 200, 400]
+TWO_TONE_LEVELS = [100, 50]  # mVpp a tone in the transistor run
 
 
 class RecordError(Exception):
@@ -90,7 +91,43 @@ def corner_section(folder, corner):
         lines.append(f"| {level} | {need(records, f'im3_40_{level}mvpp_db', records_path):.1f} "
                      f"| {need(records, f'im3_100_{level}mvpp_db', records_path):.1f} "
                      f"| {need(records, f'hd3_{level}mvpp_db', records_path):.1f} |")
+    if corner == "tt":
+        lines += [""] + two_tone_section(folder / corner, code, testbench, records, records_path)
     return lines + [""]
+
+
+def two_tone_section(folder, code, testbench, records, records_path):
+    """The transistor two-tone run of `make two-tone` beside the model's figures, when there is one."""
+    path = folder / "two_tone.log"
+    commit_path = folder / "two_tone.commit"
+    if not path.is_file():
+        return ["No transistor two-tone run is recorded here yet (`make two-tone`)."]
+    if not commit_path.is_file():
+        raise RecordError(f"{path} has no {commit_path.name} beside it")
+    transistor = figures(path)
+    run_commit = commit_path.read_text().strip() or "unknown"
+    trimmed = int(need(transistor, "code", path))
+    model = {100: (need(testbench, "im3_40_db", "the testbench log"),
+                   need(testbench, "im3_100_db", "the testbench log")),
+             50: (need(records, "im3_40_50mvpp_db", records_path),
+                  need(records, "im3_100_50mvpp_db", records_path))}
+    rows = ["| Drive a tone (mVpp) | Run | IM3 at 40 Hz (dB) | IM3 at 100 Hz (dB) |",
+            "|---|---|---|---|"]
+    worst = 0.0
+    for level in TWO_TONE_LEVELS:
+        measured = (need(transistor, f"im3_40_{level}mvpp_db", path),
+                    need(transistor, f"im3_100_{level}mvpp_db", path))
+        rows.append(f"| {level} | model, code {code} | {model[level][0]:.1f} | {model[level][1]:.1f} |")
+        rows.append(f"| {level} | extracted OTA, code {trimmed} | {measured[0]:.1f} | {measured[1]:.1f} |")
+        worst = max(worst, *(abs(a - b) for a, b in zip(measured, model[level])))
+    text = (f"The same two-tone test on transistors is `make two-tone` on commit {run_commit} "
+            "(benches/tone_runs.toml, bench two_tone, corner tt): the whole ladder with the "
+            "extracted OTA and the schematic bias block, at the code that the trim search picks, "
+            f"code {trimmed}. Each tone level is a transient of its own from rest, 50 ms of "
+            "settling and then two periods of 20 Hz, with no ripple on the supply because 100 Hz is "
+            "the upper product. The 50 mVpp tones sum to the 100 mVpp full scale. Model and "
+            f"transistors differ by at most {worst:.1f} dB.")
+    return [text, ""] + rows
 
 
 def main(argv):
