@@ -5,8 +5,10 @@ Each run bisects the code table as the trim bench does (benches/trim.py), then r
 at the corner's supply and temperature in the same ngspice run.
 """
 
+import math
 import os
 import pathlib
+import random
 import re
 import subprocess
 import sys
@@ -45,9 +47,11 @@ destroy all
 """
 
 # LONG TRANSIENT
-# An ECG-like beat at 120 bpm, 50 Hz mains and a 500 Hz artefact, 48 mV peak together against
-# the 50 mV differential full scale, with the benches' 100 Hz ripple on the supply. Every wave
-# of the beat is a Gaussian that has decayed to nothing at the ends of its period.
+# A recorded input as an integration bench replays it: an ECG-like beat at 120 bpm, 50 Hz mains
+# and a 500 Hz artefact, 48 mV peak together against the 50 mV differential full scale, with
+# 1 mV rms of seeded white noise, sampled at 20 kS/s into a PWL source. The supply carries the
+# benches' 100 Hz ripple. Every wave of the beat is a Gaussian that has decayed to nothing at
+# the ends of its period.
 ECG_PERIOD = 0.5  # s
 ECG_WAVES = [  # V, s, s: height, centre and width of P, Q, R, S and T
     (5e-3, 0.10, 20e-3),
@@ -56,16 +60,19 @@ ECG_WAVES = [  # V, s, s: height, centre and width of P, Q, R, S and T
     (-8e-3, 0.21, 6e-3),
     (10e-3, 0.35, 30e-3),
 ]
-MAINS = 10e-3     # V at 50 Hz
-ARTEFACT = 8e-3   # V at 500 Hz
-LONG_STOP = 0.6   # s
-LONG_START = 0.1  # s, the measured window runs from here to the end
-LONG_PERIODS = 5     # of 10 Hz, whole periods of 50 Hz and 500 Hz
+MAINS = 10e-3      # V at 50 Hz
+ARTEFACT = 8e-3    # V at 500 Hz
+NOISE = 1e-3       # V rms
+NOISE_SEED = 1
+SAMPLE = 50e-6     # s
+LONG_STOP = 0.6    # s
+LONG_START = 0.1   # s, the measured window runs from here to the end
+LONG_PERIODS = 5   # of 10 Hz, whole periods of 50 Hz and 500 Hz
 LONG_GRID = 10.0
 
 LONG_SOURCES = """
 vdrive drive ecg dc 0 ac 1
-becg ecg 0 v = {expression}
+{record}
 vsup vsupply 0 dc {vdd} sin({vdd} 5m 100)
 """
 
@@ -85,12 +92,28 @@ wrdata {dir}/long_output.dat v(outd)
 KINDS = ["two_tone", "long", "long_options"]
 
 
-def ecg_expression():
-    phase = f"(time - {ECG_PERIOD}*floor(time/{ECG_PERIOD}))"
-    waves = [f"{height}*exp(-0.5*pow(({phase} - {centre})/{width}, 2))"
-             for height, centre, width in ECG_WAVES]
-    tones = [f"{MAINS}*sin(2*pi*50*time)", f"{ARTEFACT}*sin(2*pi*500*time)"]
-    return "{" + " + ".join(waves + tones) + "}"
+def ecg(t):
+    phase = t - ECG_PERIOD * math.floor(t / ECG_PERIOD)
+    beat = sum(height * math.exp(-0.5 * ((phase - centre) / width) ** 2)
+               for height, centre, width in ECG_WAVES)
+    return beat + MAINS * math.sin(2 * math.pi * 50 * t) + ARTEFACT * math.sin(2 * math.pi * 500 * t)
+
+
+def recording(stop=LONG_STOP, noise=NOISE, seed=NOISE_SEED):
+    """Samples (time, volts) of the long run's input, the first one free of noise for the op."""
+    generator = random.Random(seed)
+    count = round(stop / SAMPLE)
+    samples = [(0.0, ecg(0.0))]
+    for n in range(1, count + 1):
+        t = n * SAMPLE
+        samples.append((t, ecg(t) + generator.gauss(0.0, noise)))
+    return samples
+
+
+def pwl_source(name, samples):
+    points = [f"{t:.7g} {v:.7g}" for t, v in samples]
+    rows = [f"{name} ecg 0 pwl("] + ["+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    return "\n".join(rows + ["+ )"])
 
 
 def fixture(sources):
@@ -117,12 +140,12 @@ def compose(kind, environment, folder):
                 for level, amplitude in TWO_TONE_LEVELS.items()]
         measurement = "\n".join(runs)
     else:
-        sources = LONG_SOURCES.format(vdd=vdd, expression=ecg_expression())
+        sources = LONG_SOURCES.format(vdd=vdd, record=pwl_source("vecg", recording()))
         measurement = LONG_RUN.format(stop=LONG_STOP, saved=SAVED, dir=folder,
                                       common_mode=common_mode)
 
-    # KLU needs tens of iterations a point in long transients (doc/notes/ci-time.md), so every
-    # transient here but the one that shows it goes back to the sparse solver
+    # KLU stops the long run at a breakpoint of the sampled input (doc/notes/long-transient.md),
+    # so every transient here but the one that shows it goes back to the sparse solver
     parts = [
         f"* CENOTA {kind.replace('_', ' ')} after trim",
         f".include {environment['SIGNOFF_HEADER']}",

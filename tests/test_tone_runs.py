@@ -115,6 +115,35 @@ class ToneGain(unittest.TestCase):
             measure.tone_gain_db(silent, drive, 500.0, 0.1, 5, grid=10.0)
 
 
+class Recording(unittest.TestCase):
+    def test_r_wave(self):
+        # R at 0.19 s, where both tones cross zero, less the tails of Q and S
+        samples = dict(tone_runs.recording(stop=0.2, noise=0.0))
+        self.assertAlmostEqual(samples[0.19], 30e-3 - 12e-3 * math.exp(-0.5 * (20 / 6) ** 2), delta=2e-6)
+        self.assertAlmostEqual(tone_runs.ecg(0.19 + tone_runs.ECG_PERIOD), samples[0.19], delta=2e-6)
+
+    def test_noise_is_seeded(self):
+        first = tone_runs.recording()
+        self.assertEqual(first, tone_runs.recording())
+        self.assertNotEqual(first, tone_runs.recording(seed=2))
+        clean = tone_runs.recording(noise=0.0)
+        residue = [a[1] - b[1] for a, b in zip(first, clean)]
+        self.assertEqual(residue[0], 0.0)
+        rms = math.sqrt(sum(r * r for r in residue) / len(residue))
+        self.assertAlmostEqual(rms, tone_runs.NOISE, delta=0.05 * tone_runs.NOISE)
+
+    def test_samples_cover_the_run(self):
+        samples = tone_runs.recording()
+        times = [t for t, _ in samples]
+        self.assertEqual(len(times), round(tone_runs.LONG_STOP / tone_runs.SAMPLE) + 1)
+        self.assertAlmostEqual(times[-1], tone_runs.LONG_STOP, delta=1e-12)
+        self.assertTrue(all(b > a for a, b in zip(times, times[1:])))
+
+    def test_pwl_source(self):
+        text = tone_runs.pwl_source("vecg", [(0.0, 1e-3), (5e-5, -2e-3), (1e-4, 0.5)])
+        self.assertEqual(text, "vecg ecg 0 pwl(\n+ 0 0.001 5e-05 -0.002 0.0001 0.5\n+ )")
+
+
 class Runs(unittest.TestCase):
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp(prefix="tonerunstest"))
