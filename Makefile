@@ -150,11 +150,14 @@ RECORD_COMMIT = $$(git rev-parse --short HEAD)$$(git status --porcelain --untrac
 # IM3 of 60 Hz and 80 Hz on the extracted ladder at tt, kept beside the model records, and
 # doc/model-results.md written again when those are there
 two-tone: netlists extracted
-	signoff sim benches/tone_runs.toml two_tone --corner tt
 	@mkdir -p build/model/tt
+	@echo "$(RECORD_COMMIT)" > build/model/tt/two_tone.commit.new
+	signoff sim benches/tone_runs.toml two_tone --corner tt
 	cp $(TONE_RUNS).two_tone/spec/two_tone/tt/command.log build/model/tt/two_tone.log
-	@echo "$(RECORD_COMMIT)" > build/model/tt/two_tone.commit
-	@if [ -f build/model/ff/records.log ]; then python3 doc/model_results.py build/model doc/model-results.md; \
+	@mv build/model/tt/two_tone.commit.new build/model/tt/two_tone.commit
+	@commit=$$(sed -n 's/^These records were made by `make model-records` on commit \([^.]*\)\. .*/\1/p' doc/model-results.md); \
+	if [ -f build/model/ff/records.log ] && [ -n "$$commit" ]; then \
+	  python3 doc/model_results.py --model-commit "$$commit" build/model doc/model-results.md; \
 	else echo "no model records in build/model: run make model-records to write doc/model-results.md"; fi
 
 # the 0.6 s ECG-like run with mains and a 500 Hz artefact, on the sparse solver
@@ -162,9 +165,10 @@ LONG_CORNERS ?= tt
 long-transient: netlists extracted
 	@mkdir -p build/long
 	@for corner in $(LONG_CORNERS); do \
+	  commit="$(RECORD_COMMIT)"; \
 	  signoff sim benches/tone_runs.toml long_transient --corner $$corner || exit 1; \
 	  cp $(TONE_RUNS).long_transient/spec/long_transient/$$corner/command.log build/long/$$corner.log; \
-	  echo "$(RECORD_COMMIT)" > build/long/$$corner.commit; \
+	  echo "$$commit" > build/long/$$corner.commit; \
 	done
 
 unit:

@@ -211,6 +211,9 @@ def main(argv):
     (folder / f"{kind}.log").write_text(log)
     print(f"wall_s = {wall:.1f}")
     if result.returncode != 0:
+        stops = [line.strip() for line in log.splitlines() if "Timestep too small" in line]
+        for line in stops:
+            print(f"tone_runs.py: {line}", file=sys.stderr)
         print(f"tone_runs.py: ngspice exited {result.returncode}, see {kind}.log", file=sys.stderr)
         return 1
 

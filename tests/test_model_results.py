@@ -61,5 +61,19 @@ class TwoToneSection(unittest.TestCase):
             self.section()
 
 
+class Arguments(unittest.TestCase):
+    def test_empty_model_commit_fails(self):
+        self.assertEqual(model_results.main(["model_results.py", "--model-commit", "", "a", "b"]), 2)
+
+    def test_missing_records_fail(self):
+        folder = pathlib.Path(tempfile.mkdtemp(prefix="modelresultstest"))
+        try:
+            self.assertEqual(model_results.main(["model_results.py", "--model-commit", "abc1234",
+                                                 str(folder), str(folder / "out.md")]), 1)
+            self.assertFalse((folder / "out.md").exists())
+        finally:
+            shutil.rmtree(folder)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -31,7 +31,7 @@ At code 4 the testbench gives IM3 of 70.2 dB at 40 Hz and 61.9 dB at 100 Hz (60 
 | 200 | 58.0 | 49.7 | 56.1 |
 | 400 | 45.3 | 37.1 | 43.8 |
 
-The same two-tone test on transistors is `make two-tone` on commit 1a68981 with uncommitted changes (benches/tone_runs.toml, bench two_tone, corner tt): the whole ladder with the extracted OTA and the schematic bias block, at the code that the trim search picks, code 4. Each tone level is a transient of its own from rest, 50 ms of settling and then two periods of 20 Hz, with no ripple on the supply because 100 Hz is the upper product. The 50 mVpp tones sum to the 100 mVpp full scale. Model and transistors differ by at most 0.3 dB.
+The same two-tone test on transistors is `make two-tone` on commit 8428765 (benches/tone_runs.toml, bench two_tone, corner tt): the whole ladder with the extracted OTA and the schematic bias block, at the code that the trim search picks, code 4. Each tone level is a transient of its own from rest, 50 ms of settling and then two periods of 20 Hz, with no ripple on the supply because 100 Hz is the upper product. The 50 mVpp tones sum to the 100 mVpp full scale. Model and transistors differ by at most 0.3 dB.
 
 | Drive a tone (mVpp) | Run | IM3 at 40 Hz (dB) | IM3 at 100 Hz (dB) |
 |---|---|---|---|
