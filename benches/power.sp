@@ -15,7 +15,8 @@ alter vcode1 dc = $&bit
 alter vcode2 dc = $&bit
 
 * EN FALLS AT 12 MS
-* a 10 us edge given as 21 points 0.5 us apart, as in the enable bench
+* a 10 us edge given as 21 points 0.5 us apart, as in the enable bench: one plain 10 us ramp
+* stopped the enable bench at ss with "timestep too small" even with en squared
 let fall = vsupply
 set edge = ( 0 $&fall )
 let k = 0

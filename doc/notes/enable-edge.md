@@ -105,7 +105,7 @@ holds on its own edge.
 ## Enable bench
 
 The enable bench's disabled_cm_mv is now the worst of the five nodes, not node 1 alone. With the
-squared edge we tried one 10 us PWL ramp in place of the 21 breakpoints. From `signoff sim
+squared edge, one 10 us PWL ramp was run in place of the 21 breakpoints. From `signoff sim
 signoff/cenota.toml enable --corner C` on the working tree of commit 6963bc6 with the single
 ramp:
 
