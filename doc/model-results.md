@@ -31,7 +31,14 @@ At code 4 the testbench gives IM3 of 70.2 dB at 40 Hz and 62.0 dB at 100 Hz (60 
 | 200 | 58.0 | 49.8 | 56.1 |
 | 400 | 45.3 | 37.1 | 43.8 |
 
-No transistor two-tone run is recorded here yet (`make two-tone`).
+The same two-tone test on transistors is `make two-tone` on commit ccb35be (benches/tone_runs.toml, bench two_tone, corner tt): the whole ladder with the extracted OTA and the schematic bias block, at the code that the trim search picks, code 4. Each tone level is a transient of its own from rest, 50 ms of settling and then two periods of 20 Hz, with no ripple on the supply because 100 Hz is the upper product. The 50 mVpp tones sum to the 100 mVpp full scale. Model and transistors differ by at most 0.3 dB.
+
+| Drive a tone (mVpp) | Run | IM3 at 40 Hz (dB) | IM3 at 100 Hz (dB) |
+|---|---|---|---|
+| 100 | model, code 4 | 70.2 | 62.0 |
+| 100 | extracted OTA, code 4 | 70.2 | 62.2 |
+| 50 | model, code 4 | 82.3 | 74.0 |
+| 50 | extracted OTA, code 4 | 82.3 | 74.3 |
 
 ## ss
 
