@@ -23,6 +23,9 @@ FIXTURES = {
 # Parameter and condition of the rows whose about text does not begin with the parameter.
 # Every other row splits its about text at the first comma.
 WORDING = {
+    "noise": ("Input-referred noise",
+              "0.5 Hz to 250 Hz, from .noise, nominal: no mismatch, so matched devices cancel "
+              "their bias noise"),
     "hd3_typical": ("HD3 below the fundamental", "100 mVpp differential at 50 Hz"),
     "psrr_typical": ("Differential PSRR at 100 Hz", ""),
     "startup": ("Start-up time",

@@ -137,7 +137,7 @@ row says otherwise.
        trimmed run, and the sweep, cmloop, buffer and power benches did the same.
      - degrades margin
      - The trim search bisects the rising code table in three or four AC analyses, and every
-       measuring analysis keeps its operating point for the common-mode check (doc/notes/ci-time.md).
+       measuring analysis keeps its operating point for the common-mode check (design note CI run of 71 minutes).
      - tests/test_measure.py compares the bisection with the exhaustive pick for targets beside
        every step and outside the table, and fails a falling table. tests/test_trim.py counts the
        operating points of each kind of run on the stand-in ladder (at most five, six for psrr).
@@ -149,7 +149,7 @@ row says otherwise.
        within 10 us of en starting to fall.
      - breaks a row
      - Every diode-held gate of the OTA is held at its off rail by a switch from en or enb
-       (cenota_ota gains en and enb). The enable and power benches give each en edge as 21 breakpoints 0.5 us apart and use the sparse solver, because ngspice failed to converge on a step across the point where the holds take over, and KLU stalls once they are on (doc/notes/disabled-state.md).
+       (cenota_ota gains en and enb). The enable and power benches give each en edge as 21 breakpoints 0.5 us apart and use the sparse solver, because ngspice failed to converge on a step across the point where the holds take over, and KLU stalls once they are on (design note Disabled state and the en transient).
      - Bench enable (signoff sim): every node back within 20 mV of vcm 0.092 ms (tt), 0.099 ms (ss) and
        0.083 ms (ff) after en rises. Bench power: 10.5 nA (tt), 9.5 nA (ss) and 14.8 nA (ff) with en
        low, 2 ms to 12 ms after the edge, against the project's 100 nA.
@@ -159,7 +159,7 @@ row says otherwise.
      - breaks a row
      - The floating inner nodes of the open b0 and b1 branches fell 1.4 V while their units turned
        on, with nothing but junctions on them. The drawn OTA puts 11 fF to 13 fF of wiring there,
-       and every ladder bench simulates its extraction (doc/notes/startup-ss.md).
+       and every ladder bench simulates its extraction (design note Start-up transient at ss).
      - Bench startup at ss: 0.346 ms (signoff sim, extracted OTA), and 0.326 ms to 0.346 ms at the
        four crossings, 1.22 ms and 1.24 ms with a 1 ms ramp at ff and ss (doc/crossings.md).
    * - 3-D
@@ -208,7 +208,7 @@ row says otherwise.
      - Magic extracts each finger as a device of its own, which multiplies the ladder's devices.
      - breaks a row
      - layout/merge_fingers.py merges the parallel fingers of each device into one with w and ng,
-       and signoff takes that netlist as the OTA's extraction (doc/notes/extracted-fingers.md).
+       and signoff takes that netlist as the OTA's extraction (design note Extracted OTA with one device per finger).
      - One ladder operating point at tt: 14.6 s on the schematic, 231 s on the netlist with one
        device per finger (which also lands at 0.25 V instead of vcm), 15.9 s with the fingers
        merged. Every ladder bench of the CI run simulates the merged netlist.
@@ -232,3 +232,108 @@ The matching the layout gives each ratio:
 - In the extracted netlist of commit 1169b1d (build/extracted/cenota_ota.spice, the capacitors
   on each net summed) bufp and bufn carry 600.7 fF and 594.6 fF (1.0% apart), outp and outn
   19.74 fF each, and the gate nodes of the two buffers match within 0.01%.
+
+Fourth review
+-------------
+
+A review of the landed circuit, before the EEG range and the drawn macro build on the OTA. Cases
+4-1 and 4-4 are those of the review of the EEG range and the drawn macro; the others are repairs
+found in the same review and carry letters. Figures of ladder benches come from the drawn OTA as
+extracted with its fingers merged, the bias block and the capacitor banks as schematics. The
+runs named in the earlier tables were made on earlier circuits; the CI run covers their rows on
+this one, and the review decks (`make review`) and the crossing runs were not made again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix built
+     - Run that covers it
+   * - 4-1
+     - While en fell, the 1/1 um hold pulled the array gate's 5.3 pF down in about 20 ns, and the
+       triode channels dragged their midpoints with it: the array midpoint went 628 mV to 879 mV
+       below vss and the b2 switch node about 0.5 V below, forward biasing their junctions into
+       the substrate (bench edge at tt, ss and ff, codes 3 and 7, 10 ns and 10 us edges, on the
+       circuit of commit 1a68981).
+     - breaks a row
+     - cenota_bias squares en once with a Schmitt trigger, and its outputs en_out and enb switch
+       both polarities of every hold on one edge. Each channel midpoint of the array (mid and the
+       b0 and b1 midpoints) has a 1/1 um hold to vss that sinks the channel charge while the gate
+       falls. The plan's two fixes were run first and missed: the gate held to the midpoint left
+       495 mV on the b0 midpoint, and long holds on the gate left 477 mV at 1/40 um and 312 mV at
+       1/320 um (design note Enable edge).
+     - Project row enable_excursion (bench edge, one OTA with the bias block, tt, ss and ff, codes
+       3 and 7, 10 ns and 10 us edges): @@EDGE@@
+   * - 4-4
+     - The power row was measured at code 3 with iref fed from a supply of its own. At code 7 with
+       iref's supply counted the filter drew 79.5 uW (76.1 uW from vdd, 3.4 uW from iref's
+       supply), under 1% below the specification's 80 uW and over the plan's 72 uW.
+     - degrades margin
+     - The power bench sets code 7 and prints the supply and reference power apart. Four standing
+       currents of the OTA are lower, about 210 nA an OTA: Isb from 285 nA to about 250 nA, MB's
+       reference branch at half, the local pbias branch at half and the output cascode bias at
+       half. Three attempts that missed other rows are recorded (design note Power at the
+       highest-current code). The project row power_budget holds the sum to 72 uW at tt.
+     - Bench ota_tb (`signoff sim benches/crossings.toml ota_tb --corner tt`, schematic leaves):
+       1,597.5 nA an OTA at code 7, from 1,806.8 nA. @@POWER@@
+   * - 4-A
+     - `make` stopped on a fresh clone: `all` built the netlists and the sweep, but not the
+       extracted OTA that the sweep simulates.
+     - blocks a user
+     - The sweep target depends on the extracted OTA, so `make` draws, extracts and merges it
+       first (commit 5bff134).
+     - `make` in a fresh clone of commit ccb35be with an empty HOME netlisted the leaves, drew,
+       extracted and merged the OTA and printed the eight cutoffs (166.96 Hz to 370.92 Hz at tt)
+       in 2 min 10 s.
+   * - 4-B
+     - With en low the real-number model set its five nodes to zero, while the circuit holds their
+       charge, so a record across an en pulse restarted from rest.
+     - model differs from the circuit
+     - model/cenota.sv holds its nodes while en is low. The testbench checks that the output stays
+       frozen with en low and that it resumes from the held state when en rises
+       (en_hold_drift_v, en_resume_step_v).
+     - tests/test_model_tb.py runs the testbench on the model and on a copy with the planted
+       patch tests/cases/model_clears_nodes.patch, which zeroes the nodes again; the copy fails
+       the hold check. The model bench of the CI run passes its testbench at tt, ss and ff.
+   * - 4-C
+     - The common-mode loop bench's node fixture left out G12's inputs on node 1 and G54's on
+       node 5, so the node the loop drives missed the gate load of its next stage.
+     - degrades margin
+     - The fixture instantiates G12 and G54 as gate loads of nodes 1 and 5, fed from spare bias
+       outputs, each driving a node held at vcm (commit 8b78c95).
+     - Bench cmloop in the CI run: @@CMLOOP@@
+   * - 4-D
+     - The enable bench took its en-low drift from node 1 alone, while the worst of the five nodes
+       drifts further.
+     - report error
+     - disabled_cm_mv is the worst node common-mode drift of the five nodes over the 2 ms that en
+       is low.
+     - Bench enable in the CI run: @@ENABLE@@
+   * - 4-E
+     - Only the model ran the 60 Hz and 80 Hz two-tone test.
+     - unverified claim
+     - `make two-tone` runs it once on the trimmed transistor ladder at tt (100 mVpp, IM3 at 40 Hz
+       and 100 Hz), outside CI, and writes the result beside the model's in the Model records.
+     - `make two-tone` on commit ccb35be (trimmed ladder at tt, code 4, extracted OTA): IM3 70.2 dB
+       at 40 Hz and 62.2 dB at 100 Hz below one tone at 100 mVpp a tone, against the model's
+       70.2 dB and 62.0 dB (Model records); the two differ by at most 0.3 dB.
+   * - 4-F
+     - A 0.6 s transient of the ladder with a sampled ECG-like input stopped with "timestep too
+       small" at 150.25 ms under the options line of the sign-off (KLU), with the code2 source's
+       branch as the trouble node.
+     - blocks a user
+     - No circuit node causes it: the stop comes at the same breakpoint of the input source with
+       and without the ECG, at codes 3 and 4, and moves to the code1 source when the code2 source
+       is removed, while the sparse solver runs the same deck through. Long transients use
+       `.options sparse`, which the README's integration notes state (design note Long transients
+       stop under KLU).
+     - @@LONG@@
+   * - 4-G
+     - The noise figure comes from .noise without mismatch, so the bias noise that matched devices
+       cancel is not counted, and nothing said so.
+     - unstated condition
+     - The README and the datasheet state that the noise figure is nominal.
+     - The noise row of the CI run (nominal, at tt, ss and ff).

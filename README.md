@@ -65,19 +65,22 @@ the extracted OTA ladder.
 | largest code step | at most 18% | 13.5% | tt | extracted OTA | met |
 | smallest code step | at least 5% | 10.6% | tt | extracted OTA | met |
 | HD3, 100 mVpp at 50 Hz | at least 40 dB (50 dB stretch at tt) | 60.9 dB (68.1 dB at tt) | ff | extracted OTA | met |
-| input-referred noise, 0.5 Hz to 250 Hz | at most 300 uVrms | 102.9 uVrms | ff | extracted OTA | met |
+| input-referred noise, 0.5 Hz to 250 Hz, nominal (no mismatch) | at most 300 uVrms | 102.9 uVrms | ff | extracted OTA | met |
 | differential PSRR at 100 Hz, ten samples | at least 40 dB (60 dB stretch at tt) | 70.7 dB (73.1 dB at tt) | ff sample 9 | extracted OTA | met |
 | untrimmed output offset, ten samples a corner | reported | 1.1 mV to 19.6 mV | | extracted OTA | measured |
 | CMFB loop phase margin, every code | at least 55 deg | 81.7 deg | ff code 3 | extracted OTA | met |
 | buffer peaking, codes 0 and 7 | at most 1 dB | 0.000001 dB | tt code 7 | extracted OTA | met |
 | start-up to 20 mV of vcm | at most 5 ms | 0.342 ms | ss | extracted OTA | met |
-| power, code 3 | at most 80 uW | 69.9 uW | tt | extracted OTA | met |
+| power at code 7, iref's supply counted | at most 80 uW | @@PWR@@ | tt | extracted OTA | met |
+| power budget, the same figure | at most 72 uW | @@PWR@@ | tt | extracted OTA | met (project row) |
 | model cutoff against transistors, worst code | at most 5% | 1.67% (1.26% at tt) | ff | model against the extracted OTA ladder | met |
 | model common mode at every code of its transistor sweep | at most 20 mV | 3.07 mV | ss | extracted OTA | met (project row) |
 | OTA gm at code 7 over code 0 (cenota_ota) | 2.0 to 2.45 | 2.187 to 2.204 | ff | extracted OTA | met |
 | recovery after 1 ms at vss | at most 5 ms | 0.140 ms | ss | extracted OTA | met (project row) |
 | en low for 2 ms, node common modes back | at most 5 ms | 0.101 ms | ss | extracted OTA | met (project row) |
 | en low for 2 ms, tone amplitude 20 ms later | at most 1% | 0.0002% | tt | extracted OTA | met (project row) |
+| en low for 2 ms, common-mode drift of the worst of the five nodes | reported | @@DRIFT@@ | @@DRIFTW@@ | extracted OTA | measured |
+| worst node beyond a rail during an en edge (10 ns and 10 us, codes 3 and 7) | at most 300 mV | @@EXC@@ | @@EXCW@@ | extracted OTA | met (project row) |
 | supply current with en low | at most 100 nA | 15.5 nA | ff | extracted OTA | met (project row) |
 | buffer standby current over 3.0 V to 3.6 V | at most 20% | 1.3% | ss | extracted OTA | met (project row) |
 | supply injection of one OTA, ten samples | at most 70 pA/V | 8.0 pA/V | ff sample 10 | extracted OTA | met (project row) |
@@ -115,12 +118,15 @@ specification, so signoff does not judge it.
 | outp, outn | output | vcm | integrator node 5, gate loads only, 0.5 pF per side included in C5 |
 | vcm | input | vdd/2 | common-mode reference, gates only |
 | iref | input | 1 uA into the pin | reference current, constant over temperature |
-| en | input | vdd logic | high enables; low cuts the reference and holds every bias node at its off rail |
+| en | input | vdd logic, any edge from 10 ns to 10 us | high enables; squared once in the bias block; low cuts the reference and holds every bias node at its off rail |
 | code0, code1, code2 | input | vdd logic | static cutoff code |
 
 The OTA (cenota_ota) has the ports vdd, vss, inp, inn, outp, outn, senp, senn, vcm, ibias, b0,
 b1, b2, en and enb. senp and senn are the CMFB sense inputs, tied to the node the OTA drives, so
-that a bench can open the common-mode loop. en and its complement enb come from the bias block.
+that a bench can open the common-mode loop. The bias block (cenota_bias) has the ports vdd, vss,
+iref, en, en_out, enb and ibias0 to ibias11. It squares en once with a Schmitt trigger, and its
+two outputs en_out and enb, the squared en and its complement, drive the en and enb of every OTA,
+so both polarities of every hold switch on one edge.
 
 ## Disabled state
 
@@ -128,8 +134,32 @@ With en low the bias block cuts iref and its output mirrors, and every OTA holds
 nodes at the rail that turns its devices off: the gates of M5 and its copies at vdd, of M6 and its
 copies at vss, pbias and the class-AB bias node vbp at vdd, ibias, vbn and the array gate at vss,
 and the diode-held gates of the b2 mirror, the CMFB mirrors and clamps and the output cascodes
-likewise. No node is left to leakage, so the disabled filter draws only off-state leakage and
-enabling it again is the power-up case.
+likewise. Each channel midpoint of the triode array (mid and the b0 and b1 midpoints) is held at
+vss as well, so that the channels cannot drag them below vss while the array gate falls (design
+note Enable edge). No bias node is left to leakage, so the disabled filter draws only off-state
+leakage and enabling it again is the power-up case.
+
+The integrator nodes are not held. With en low every output copy is off, so each node keeps its
+charge and drifts only by leakage, and when en rises the filter resumes from the held state; the
+real-number model holds its nodes the same way, and its testbench checks the hold and the resume.
+The enable bench prints the worst drift of the five nodes over the 2 ms that en is low.
+
+## Integration notes
+
+- Long transients of the ladder (hundreds of milliseconds with a sampled or piecewise-linear
+  input) need ngspice's sparse solver: put `.options sparse` after the options line. Under KLU a
+  0.6 s run with a sampled ECG-like input stops with "timestep too small" at 150.25 ms, at a
+  breakpoint of the input source, with a code pin's source as the trouble node, while the same
+  deck on the sparse solver runs through (design note Long transients stop under KLU;
+  @@LONGRUN@@).
+- en may switch with any edge from 10 ns to 10 us. The bias block squares it, and no internal
+  node goes more than 0.3 V beyond either rail on either edge (project row enable_excursion).
+- code0 to code2 are static pins. The code is chosen once at trim and held; no bench switches
+  it while the filter runs.
+- The noise figure is nominal: .noise runs without mismatch, so bias noise that matched devices
+  cancel in the nominal circuit is not counted.
+- iref's supply is part of the filter's power: the power row adds the power that iref's source
+  delivers (through the fixture's 100 Mohm) to that of vdd.
 
 ## The drawn OTA
 
@@ -186,7 +216,7 @@ means signed off; `SIGNOFF OPEN` means that every failing item is on the pending
 | `make rules` | checks LU.b and the wide-metal spacing on the OTA's GDS |
 | `make figures` | renders the OTA layout figure into doc/figures/ |
 | `make schematic-figures` | prints the five leaf schematics into doc/figures/ as SVG |
-| `make blocks` | runs the block testbenches at tt and prints their figures |
+| `make blocks` | runs the block testbenches at tt and prints their figures, with the branch currents of one OTA at code 7 (ota_tb) |
 | `make crossings` | runs the block testbenches and the start-up, enable and common-mode loop benches at the crossings of the supply and temperature ranges (outside CI) |
 | `make review` | runs the design review decks (outside CI) |
 | `make datasheet-figures` | draws the datasheet curves into doc/figures/ from the runs under `SIGNOFF_TREE` (build/signoff), at `CORNERS` (tt,ss,ff) |
@@ -194,6 +224,8 @@ means signed off; `SIGNOFF OPEN` means that every failing item is on the pending
 | `make model` | runs the model bench at tt and prints the model testbench's log |
 | `make model-tb` | runs the model testbench alone on a parameter file (`MODEL_PARAMS`, `MODEL_CODE`) |
 | `make model-records` | runs the model bench and the testbench with its long records at tt, ss and ff, and writes doc/model-results.md (outside CI) |
+| `make two-tone` | runs the 60 Hz and 80 Hz two-tone test on the trimmed transistor ladder at tt and writes its IM3 beside the model's in doc/model-results.md (outside CI) |
+| `make long-transient` | runs the 0.6 s ECG-like transient with 50 Hz mains and a 500 Hz artefact on the trimmed ladder, at `LONG_CORNERS` (tt) (outside CI) |
 | `make test` | the CI run: the project's tests, the rule check, `signoff run` on signoff/cenota_ota.toml and signoff/cenota.toml, then the pending list |
 
 `.ci/run` calls `make test` on a clean clone.
@@ -211,7 +243,7 @@ either tree and stops with a message when a curve file is missing.
   need, and they pull each node's common mode by about 3 mV. The noise analysis and the
   distortion, recovery, enable and power transients go back to the sparse solver, because KLU
   breaks .noise and needs tens of iterations a point in a transient wherever part of the circuit
-  is cut off (doc/notes/ci-time.md).
+  is cut off (design note CI run of 71 minutes).
 - Each measuring analysis keeps its operating point (`option keepopinfo`), and the common-mode
   check before it reads that point, so no separate `op` is run.
 - Benches drive the input through the preamplifier's 10 kohm and 10 pF per side, feed vdd through

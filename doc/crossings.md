@@ -9,6 +9,12 @@ configuration benches/crossings.toml. Every figure below comes from runs on the 
 0fb43aa (the drawn OTA of commit 9314f91 and its extraction), unless its table names a later
 commit with the same circuit.
 
+These runs were not made again on the circuit of the fourth review (design review findings,
+Fourth review), which lowered four standing currents of the OTA, squared en in the bias block
+and holds the array midpoints with en low. Of that circuit, only buffer_tb and outstage_tb were
+run at tt and the four crossings, and met every row (design note Power at the highest-current
+code); the figures below are of the earlier circuit.
+
 ## Corners
 
 | Corner | Transistors | Supply | Temperature | Passives (res, cap, hbt) | Runs |
@@ -115,7 +121,7 @@ No figure of cmfb_tb has a budget, so none is judged.
 The start-up bench settles at every crossing, in 0.33 ms to 0.35 ms with the 10 us ramp and in
 1.22 ms to 1.24 ms (0.22 ms to 0.24 ms after the ramp ends) with the 1 ms ramp. Each run took
 under two minutes on one core. On the schematic of the earlier ladder the start-up at ss had
-stopped with "timestep too small" (doc/notes/startup-ss.md); on the extracted OTA it settles.
+stopped with "timestep too small" (design note Start-up transient at ss); on the extracted OTA it settles.
 
 | Run | Netlist | Corner | Ramp | settle_ms | worst_end_cm_mv | Wall time | Verdict |
 |---|---|---|---|---|---|---|---|
