@@ -32,7 +32,8 @@ CODE_BITS = trim.CODE.strip() + '\nset codename = "$&code"'
 
 # ONE OTA
 # The lone OTA's operating point at code 7 and tt fails under KLU from every start that ngspice
-# tries, and converges with the sparse solver at every code and corner (doc/notes/model-ota-op.md).
+# tries, and converges with the sparse solver at every code and corner (design note Model
+# bench: the lone OTA's operating point at code 7).
 OTA_SOLVER = ".options sparse"
 
 # i is the current that each side delivers into its node, per volt of differential voltage

@@ -161,7 +161,7 @@ row says otherwise.
        on, with nothing but junctions on them. The drawn OTA puts 11 fF to 13 fF of wiring there,
        and every ladder bench simulates its extraction (design note Start-up transient at ss).
      - Bench startup at ss: 0.346 ms (signoff sim, extracted OTA), and 0.326 ms to 0.346 ms at the
-       four crossings, 1.22 ms and 1.24 ms with a 1 ms ramp at ff and ss (doc/crossings.md).
+       four crossings, 1.22 ms and 1.24 ms with a 1 ms ramp at ff and ss (Runs at the crossings).
    * - 3-D
      - The review run that releases every node from vdd took 27 minutes for 0.96 ms of its
        transient and gave no figure.
@@ -266,7 +266,9 @@ this one, and the review decks (`make review`) and the crossing runs were not ma
        495 mV on the b0 midpoint, and long holds on the gate left 477 mV at 1/40 um and 312 mV at
        1/320 um (design note Enable edge).
      - Project row enable_excursion (bench edge, one OTA with the bias block, tt, ss and ff, codes
-       3 and 7, 10 ns and 10 us edges): @@EDGE@@
+       3 and 7, 10 ns and 10 us edges) in the CI run of commit c8ea423: 156.7 mV to 193.6 mV
+       against 300 mV, worst at ff, code 7, 10 us edge, where mid reaches -0.194 V; the b2
+       switch node stays within -0.014 V and 0.001 V.
    * - 4-4
      - The power row was measured at code 3 with iref fed from a supply of its own. At code 7 with
        iref's supply counted the filter drew 79.5 uW (76.1 uW from vdd, 3.4 uW from iref's
@@ -278,7 +280,9 @@ this one, and the review decks (`make review`) and the crossing runs were not ma
        half. Three attempts that missed other rows are recorded (design note Power at the
        highest-current code). The project row power_budget holds the sum to 72 uW at tt.
      - Bench ota_tb (`signoff sim benches/crossings.toml ota_tb --corner tt`, schematic leaves):
-       1,597.5 nA an OTA at code 7, from 1,806.8 nA. @@POWER@@
+       1,597.5 nA an OTA at code 7, from 1,806.8 nA. Bench power at tt in the CI run of commit
+       c8ea423: 71.24 uW (67.86 uW from vdd, 3.39 uW from iref's supply), against 80 uW (power)
+       and 72 uW (power_budget); every other row of the run is met.
    * - 4-A
      - `make` stopped on a fresh clone: `all` built the netlists and the sweep, but not the
        extracted OTA that the sweep simulates.
@@ -304,14 +308,17 @@ this one, and the review decks (`make review`) and the crossing runs were not ma
      - degrades margin
      - The fixture instantiates G12 and G54 as gate loads of nodes 1 and 5, fed from spare bias
        outputs, each driving a node held at vcm (commit 8b78c95).
-     - Bench cmloop in the CI run: @@CMLOOP@@
+     - Bench cmloop in the CI run of commit c8ea423: phase margin 81.9 deg to 82.9 deg at tt, ss
+       and ff, every code, against 55 deg.
    * - 4-D
      - The enable bench took its en-low drift from node 1 alone, while the worst of the five nodes
        drifts further.
      - report error
      - disabled_cm_mv is the worst node common-mode drift of the five nodes over the 2 ms that en
        is low.
-     - Bench enable in the CI run: @@ENABLE@@
+     - Bench enable in the CI run of commit c8ea423: the worst node drifts 58.3 mV (tt), 50.5 mV
+       (ss) and 68.3 mV (ff) over the 2 ms, and every node is back within 20 mV of vcm at most
+       0.162 ms after en rises.
    * - 4-E
      - Only the model ran the 60 Hz and 80 Hz two-tone test.
      - unverified claim
@@ -330,7 +337,9 @@ this one, and the review decks (`make review`) and the crossing runs were not ma
        is removed, while the sparse solver runs the same deck through. Long transients use
        `.options sparse`, which the README's integration notes state (design note Long transients
        stop under KLU).
-     - @@LONG@@
+     - `make long-transient` on commit fdafded at tt (sparse solver): the whole 0.6 s in 1,801 s,
+       code 4, 50 Hz passed at -0.013 dB and the 500 Hz artefact 29.3 dB below it. The same deck
+       under KLU (bench long_transient_options) had not finished after its 120 minutes.
    * - 4-G
      - The noise figure comes from .noise without mismatch, so the bias noise that matched devices
        cancel is not counted, and nothing said so.

@@ -39,13 +39,16 @@ iref, en ---> cenota_bias ---> ibias0..11, one per OTA        code[2:0], vcm ---
 
 ## Results
 
-The figures below come from `signoff run signoff/cenota.toml` and `signoff run
-signoff/cenota_ota.toml` on commit 63cc003, run locally on 8 cores (15.7 minutes for the ladder),
-and both ended in SIGNOFF PASS; all three planted faults were caught. The whole CI run (`bash
-.ci/run` with an empty HOME) on a clean clone of the commit that carries this text gave the same
-verdicts, 143 passed and 0 failed in the project's tests, and a passing rule check. The [CENOTA
-datasheet](doc/datasheet.md) gives every row with its minimum, typical and maximum over the corners,
-generated from the same runs, with the typical curves and the leaf schematics.
+The figures below come from the whole CI run (`bash .ci/run` with an empty HOME) on a clean clone
+of commit c8ea423, on 8 cores: 27 minutes 14 seconds from start to end (1,634 s), within the
+project's 30 minutes, with one single-core ngspice run outside CI sharing the machine throughout.
+The ladder's rows took 1,385 s of it; their longest single run, the start-up bench at ff on KLU
+(554 s), ended last. Both
+`signoff run signoff/cenota.toml` and `signoff run signoff/cenota_ota.toml` ended in SIGNOFF PASS,
+all three planted faults were caught, the project's tests gave 188 passed and 0 failed, and the rule check
+passed. The [CENOTA datasheet](doc/datasheet.md) gives every row with its minimum, typical and
+maximum over the corners, generated from the same runs, with the typical curves and the leaf
+schematics.
 
 Every OTA instance of every ladder bench simulates the drawn OTA as extracted (capacitance only,
 parallel fingers merged by layout/merge_fingers.py); the bias block, the capacitor banks and the
@@ -58,45 +61,45 @@ the extracted OTA ladder.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff after trim | 200 Hz to 300 Hz | 223.4 Hz to 278.4 Hz | ff 70 C 3.0 V, tt 0 C 3.6 V | extracted OTA | met |
+| -3 dB cutoff after trim | 200 Hz to 300 Hz | 225.1 Hz to 278.3 Hz | ff 70 C 3.0 V, tt 0 C 3.6 V | extracted OTA | met |
 | attenuation at 1 kHz | at least 45 dB | 57.3 dB | tt 0 C 3.6 V | extracted OTA | met |
 | passband gain at 10 Hz | -1 dB to 1 dB | -0.013 dB | ff 70 C 3.6 V | extracted OTA | met |
-| code span (code 7 over code 0) | 2.0 to 2.45 | 2.220 | tt | extracted OTA | met |
+| code span (code 7 over code 0) | 2.0 to 2.45 | 2.222 | tt | extracted OTA | met |
 | largest code step | at most 18% | 13.5% | tt | extracted OTA | met |
 | smallest code step | at least 5% | 10.6% | tt | extracted OTA | met |
-| HD3, 100 mVpp at 50 Hz | at least 40 dB (50 dB stretch at tt) | 60.9 dB (68.1 dB at tt) | ff | extracted OTA | met |
-| input-referred noise, 0.5 Hz to 250 Hz, nominal (no mismatch) | at most 300 uVrms | 102.9 uVrms | ff | extracted OTA | met |
-| differential PSRR at 100 Hz, ten samples | at least 40 dB (60 dB stretch at tt) | 70.7 dB (73.1 dB at tt) | ff sample 9 | extracted OTA | met |
-| untrimmed output offset, ten samples a corner | reported | 1.1 mV to 19.6 mV | | extracted OTA | measured |
-| CMFB loop phase margin, every code | at least 55 deg | 81.7 deg | ff code 3 | extracted OTA | met |
-| buffer peaking, codes 0 and 7 | at most 1 dB | 0.000001 dB | tt code 7 | extracted OTA | met |
-| start-up to 20 mV of vcm | at most 5 ms | 0.342 ms | ss | extracted OTA | met |
-| power at code 7, iref's supply counted | at most 80 uW | @@PWR@@ | tt | extracted OTA | met |
-| power budget, the same figure | at most 72 uW | @@PWR@@ | tt | extracted OTA | met (project row) |
-| model cutoff against transistors, worst code | at most 5% | 1.67% (1.26% at tt) | ff | model against the extracted OTA ladder | met |
-| model common mode at every code of its transistor sweep | at most 20 mV | 3.07 mV | ss | extracted OTA | met (project row) |
-| OTA gm at code 7 over code 0 (cenota_ota) | 2.0 to 2.45 | 2.187 to 2.204 | ff | extracted OTA | met |
+| HD3, 100 mVpp at 50 Hz | at least 40 dB (50 dB stretch at tt) | 61.0 dB (68.1 dB at tt) | ff | extracted OTA | met |
+| input-referred noise, 0.5 Hz to 250 Hz, nominal (no mismatch) | at most 300 uVrms | 95.1 uVrms | ff | extracted OTA | met |
+| differential PSRR at 100 Hz, ten samples | at least 40 dB (60 dB stretch at tt) | 78.6 dB (80.3 dB at tt) | ff sample 1 | extracted OTA | met |
+| untrimmed output offset, ten samples a corner | reported | 0.07 mV to 16.0 mV | | extracted OTA | measured |
+| CMFB loop phase margin, every code | at least 55 deg | 81.9 deg | ff code 1 | extracted OTA | met |
+| buffer peaking, codes 0 and 7 | at most 1 dB | 0.000001 dB | ss code 0 | extracted OTA | met |
+| start-up to 20 mV of vcm | at most 5 ms | 0.369 ms | ss | extracted OTA | met |
+| power at code 7, iref's supply counted | at most 80 uW | 71.24 uW (67.86 uW from vdd, 3.39 uW from iref's supply) | tt | extracted OTA | met |
+| power budget, the same figure | at most 72 uW | 71.24 uW | tt | extracted OTA | met (project row) |
+| model cutoff against transistors, worst code | at most 5% | 1.93% (1.44% at tt) | ff | model against the extracted OTA ladder | met |
+| model common mode at every code of its transistor sweep | at most 20 mV | 3.54 mV | ff | extracted OTA | met (project row) |
+| OTA gm at code 7 over code 0 (cenota_ota) | 2.0 to 2.45 | 2.180 to 2.207 | ff | extracted OTA | met |
 | recovery after 1 ms at vss | at most 5 ms | 0.140 ms | ss | extracted OTA | met (project row) |
-| en low for 2 ms, node common modes back | at most 5 ms | 0.101 ms | ss | extracted OTA | met (project row) |
-| en low for 2 ms, tone amplitude 20 ms later | at most 1% | 0.0002% | tt | extracted OTA | met (project row) |
-| en low for 2 ms, common-mode drift of the worst of the five nodes | reported | @@DRIFT@@ | @@DRIFTW@@ | extracted OTA | measured |
-| worst node beyond a rail during an en edge (10 ns and 10 us, codes 3 and 7) | at most 300 mV | @@EXC@@ | @@EXCW@@ | extracted OTA | met (project row) |
-| supply current with en low | at most 100 nA | 15.5 nA | ff | extracted OTA | met (project row) |
-| buffer standby current over 3.0 V to 3.6 V | at most 20% | 1.3% | ss | extracted OTA | met (project row) |
-| supply injection of one OTA, ten samples | at most 70 pA/V | 8.0 pA/V | ff sample 10 | extracted OTA | met (project row) |
-| node common modes before each measurement | at most 20 mV | 14.9 mV | ss psrr sample 5 | extracted OTA | met (project rows) |
+| en low for 2 ms, node common modes back | at most 5 ms | 0.162 ms | tt | extracted OTA | met (project row) |
+| en low for 2 ms, tone amplitude 20 ms later | at most 1% | 0.0003% | tt | extracted OTA | met (project row) |
+| en low for 2 ms, common-mode drift of the worst of the five nodes | reported | 50.5 mV to 68.3 mV | ff | extracted OTA | measured |
+| worst node beyond a rail during an en edge (10 ns and 10 us, codes 3 and 7) | at most 300 mV | 193.6 mV (mid, below vss) | ff code 7, 10 us | extracted OTA | met (project row) |
+| supply current with en low | at most 100 nA | 15.7 nA | ff | extracted OTA | met (project row) |
+| buffer standby current over 3.0 V to 3.6 V | at most 20% | 1.4% | ss | extracted OTA | met (project row) |
+| supply injection of one OTA, ten samples | at most 70 pA/V | 6.0 pA/V | ff sample 1 | extracted OTA | met (project row) |
+| node common modes before each measurement | at most 20 mV | 9.5 mV | ss psrr sample 6 | extracted OTA | met (project rows) |
 
-At tt the eight codes give 166.8, 189.1, 211.5, 233.9, 263.2, 298.6, 334.3 and 370.2 Hz, and the
+At tt the eight codes give 167.0, 189.4, 211.8, 234.3, 263.4, 299.0, 334.8 and 370.9 Hz, and the
 trim search picks code 4 at tt, 5 at ss and 2 at ff. The two planted circuit faults were caught by
-the code step rows: the b1 branch drawn with the b0 branch's two unit fingers, in the schematic and
+the code step rows (82.8% and -0.0004% against the limits of 18% and 5%): the b1 branch drawn with the b0 branch's two unit fingers, in the schematic and
 the layout, by code_step_min, and the b2 mirror's reference sink MN2R drawn at 10 um instead of
 40 um by code_step_max. The second moves the model's GM_4 from 17.80 nS to 30.75 nS and A3_4 from
 0.310 to 0.105 per V2 (`signoff sim signoff/cenota.toml model --corner tt` on a patched copy of
-commit 1169b1d, against the model bench of the runs above). The planted layout fault (the gate of
+commit 1169b1d, against the model bench of that commit). The planted layout fault (the gate of
 the b1 switch on the b0 track) was caught by LVS.
 
 The drawn OTA (signoff/cenota_ota.toml) has no DRC violation in the kit's deck, matches its
-schematic in LVS (135 devices, 15 ports) and covers 83,993 um2, 1.20 times the plan's 0.07 mm2. The
+schematic in LVS (140 devices, 15 ports) and covers 83,993 um2, 1.20 times the plan's 0.07 mm2. The
 project's rule check (layout/rule_check.py) puts every N+ area within 12.95 um of a substrate tie
 (LU.b, at most 20 um), finds no wide Metal1 within 1.22 um of another line, and leaves 0.110 um of
 margin on the wide Metal2 spacing and 0.260 um on Metal3. The crossing runs outside CI are in [Runs
@@ -147,11 +150,14 @@ The enable bench prints the worst drift of the five nodes over the 2 ms that en 
 ## Integration notes
 
 - Long transients of the ladder (hundreds of milliseconds with a sampled or piecewise-linear
-  input) need ngspice's sparse solver: put `.options sparse` after the options line. Under KLU a
-  0.6 s run with a sampled ECG-like input stops with "timestep too small" at 150.25 ms, at a
-  breakpoint of the input source, with a code pin's source as the trouble node, while the same
-  deck on the sparse solver runs through (design note Long transients stop under KLU;
-  @@LONGRUN@@).
+  input) need ngspice's sparse solver: put `.options sparse` after the options line. On the
+  sparse solver the 0.6 s run with a sampled ECG-like input, 50 Hz mains and a 500 Hz artefact
+  ran through in 30 minutes of one core (`make long-transient` at tt on commit fdafded). Under
+  KLU the same deck had stopped with "timestep too small" at 150.25 ms, at a breakpoint of the
+  input source with a code pin's source as the trouble node (commit 8428765), and on commit
+  fdafded it had not finished after the bench's 120 minutes (`signoff sim
+  benches/tone_runs.toml long_transient_options --corner tt`). See the design note Long
+  transients stop under KLU.
 - en may switch with any edge from 10 ns to 10 us. The bias block squares it, and no internal
   node goes more than 0.3 V beyond either rail on either edge (project row enable_excursion).
 - code0 to code2 are static pins. The code is chosen once at trim and held; no bench switches

@@ -34,7 +34,7 @@ The first whole CI run on the drawn OTA spent about 20 minutes of one core on ea
 transient and more than 15 minutes on each recovery transient, against 3.7 minutes and 1.5
 minutes with the sparse solver: in these transients KLU needed tens of Newton iterations a point
 wherever a part of the circuit is cut off (the overload, the disabled state), as in the enable
-bench (doc/notes/disabled-state.md). The distortion, recovery, enable and power transients and the
+bench (design note Disabled state and the en transient). The distortion, recovery, enable and power transients and the
 noise analysis run with the sparse solver; the operating points and AC analyses keep KLU.
 
 The whole CI run on a clean clone of commit b9e1ba0 then took 17.8 minutes on 8 cores (1067 s).

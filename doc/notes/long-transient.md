@@ -16,6 +16,11 @@ At ff the same run (commit a82e1ce, where the trim picks code 2) stops at the sa
 with the same trouble node after 418 s. The sparse solver runs the same deck through, so long
 transients must use the sparse solver.
 
+On the circuit of the fourth review (commit fdafded: en squared in the bias block, midpoint
+holds, lower standing currents) the same KLU run had not finished after the bench's 120 minutes
+of one core, and gave no output, while the sparse run of `make long-transient` covered the whole
+0.6 s in 30 minutes (table at the end).
+
 ## Experiments
 
 Every run below is at tt on the extracted OTA, with the options line of signoff/cenota.toml,
@@ -37,6 +42,7 @@ with one change each against the long run.
 | noise alone | none | sparse | 0.2 s (the whole run) in 671 s |
 | sampled with noise, through signoff with the trim search | none | KLU | stops at 150.25 ms, vcode2#branch |
 | sampled with noise, `make long-transient` | none | sparse | see below |
+| sampled with noise, through signoff with the trim search, on commit fdafded (squared en, lower standing currents) | none | KLU | not finished after the bench's 120 minutes of one core; no stop point is known |
 
 One OTA alone (benches/ota_fixture.spice) was also run with the noise input under KLU. It had not
 finished after 22 minutes of one core and was stopped, so it gives no answer either way.
