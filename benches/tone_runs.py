@@ -144,9 +144,9 @@ def compose(kind, environment, folder):
         measurement = LONG_RUN.format(stop=LONG_STOP, saved=SAVED, dir=folder,
                                       common_mode=common_mode)
 
-    # KLU stops the long run at a breakpoint of the sampled input (design note Long transients
-    # stop under KLU), so every transient here but the one that shows it goes back to the sparse
-    # solver
+    # KLU does not carry the long run through: it stopped at a breakpoint of the sampled input, and
+    # on a later circuit had not finished after two hours (design note Long transients stop under
+    # KLU), so every transient here but the one that shows it goes back to the sparse solver
     parts = [
         f"* CENOTA {kind.replace('_', ' ')} after trim",
         f".include {environment['SIGNOFF_HEADER']}",
