@@ -1,9 +1,10 @@
 import math
 import os
 import pathlib
-import subprocess
 import tempfile
 import unittest
+
+from tests.decks import run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -28,16 +29,7 @@ def run_cmloop(cells):
     fixture = "\n".join(line for line in fixture.splitlines() if not line.startswith("xload"))
     (folder / "node_fixture.spice").write_text(fixture)
     (folder / "cmloop.sp").write_text((ROOT / "benches" / "cmloop.sp").read_text())
-    result = subprocess.run(["ngspice", "-b", "cmloop.sp"], cwd=folder, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator and name.replace("_", "").isalnum():
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                pass
-    return result, figures
+    return run_deck(folder, "cmloop.sp")
 
 
 class CommonModeLoop(unittest.TestCase):

@@ -1,7 +1,8 @@
 import pathlib
-import subprocess
 import tempfile
 import unittest
+
+from tests.decks import run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -30,16 +31,7 @@ def run_edge(extremes=None, bufend="0.8", drop=None):
     fixture = "\n".join(line for line in fixture.splitlines() if not line.startswith("xload"))
     (folder / "ota_fixture.spice").write_text(fixture)
     (folder / "edge.sp").write_text((ROOT / "benches" / "edge.sp").read_text())
-    result = subprocess.run(["ngspice", "-b", "edge.sp"], cwd=folder, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator and name.replace("_", "").isalnum():
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                pass
-    return result, figures
+    return run_deck(folder, "edge.sp")
 
 
 class Excursion(unittest.TestCase):

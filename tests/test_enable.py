@@ -6,6 +6,8 @@ import sys
 import tempfile
 import unittest
 
+from tests.decks import run_deck
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -40,16 +42,7 @@ def run_enable_deck(drifts):
     fixture = fixture.replace(".include ../spice/cenota.spice", ".include cells.spice\n.param vdd=3.3")
     (folder / "fixture.spice").write_text(fixture)
     (folder / "enable.sp").write_text((ROOT / "benches" / "enable.sp").read_text())
-    result = subprocess.run(["ngspice", "-b", "enable.sp"], cwd=folder, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator and name.replace("_", "").isalnum():
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                pass
-    return result, figures
+    return run_deck(folder, "enable.sp")
 
 
 def tone_record(before, after, ripple=0.0):
