@@ -106,11 +106,13 @@ margin on the wide Metal2 spacing and 0.260 um on Metal3. The crossing runs outs
 at the crossings](doc/crossings.md), and the design review in [Design review
 findings](doc/design_review.rst).
 
-The one open item in signoff/pending is the drawn area over the plan's budget of 70,000 um2.
+The one open figure in signoff/pending is the drawn area over the plan's budget of 70,000 um2.
 Three recorded attempts brought it from 99,729 um2 to 82,950 um2 before the buffer's sink bias
 added 1,043 um2, and the design note Area of the drawn OTA puts the floor near 71,900 um2 unless
 the CMFB and the band rows are drawn again. It is a budget of the plan, not a row of the
-specification, so signoff does not judge it.
+specification, so signoff does not judge it. The list also names the two blocks not drawn yet,
+the bias block and the whole filter as a macro, whose locked limits no configuration judges until
+the drawn-macro work builds them.
 
 ## Ports
 
