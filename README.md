@@ -39,17 +39,16 @@ iref, en ---> cenota_bias ---> ibias0..11, one per OTA        code[2:0], vcm ---
 
 ## Results
 
-The figures below come from the whole CI run (`bash .ci/run` with an empty HOME) on a clean clone
-of commit c8ea423. Both `signoff run signoff/cenota.toml` and `signoff run signoff/cenota_ota.toml`
-ended in SIGNOFF PASS, all three planted faults were caught, the project's tests gave 188 passed
-and 0 failed, and the rule check passed. The last whole CI run, on a clean clone of commit
-e90c87c (which changes only the tests' deck helper, documents, bench comments and the pending list
-after c8ea423), gave the same
-verdicts and the same characteristics table, and took 25 minutes 44 seconds (1,544 s) on 8 cores
-with nothing else running, within the project's 30 minutes. The ladder's rows took 1,277 s of it;
-their longest single run, the start-up bench at ff on KLU (548 s), ended last. The [CENOTA datasheet](doc/datasheet.md) gives every row with its minimum, typical and
-maximum over the corners, generated from the same runs, with the typical curves and the leaf
-schematics.
+The figures below come from the whole CI run (`bash .ci/run` with an empty HOME) on a clean clone of
+commit c8ea423. Both `signoff run signoff/cenota.toml` and `signoff run signoff/cenota_ota.toml`
+ended in SIGNOFF PASS, all three planted faults were caught, the project's tests gave 188 passed and
+0 failed, and the rule check passed. The last whole CI run, on a clean clone of commit e90c87c
+(which changes only the tests' deck helper, documents, bench comments and the pending list after
+c8ea423), gave the same verdicts and the same characteristics table, and took 25 minutes 44 seconds
+(1,544 s) on 8 cores with nothing else running, within the project's 30 minutes. The ladder's rows
+took 1,277 s of it; their longest single run, the start-up bench at ff on KLU (548 s), ended last.
+The [CENOTA datasheet](doc/datasheet.md) gives every row with its minimum, typical and maximum over
+the corners, generated from the same runs, with the typical curves and the leaf schematics.
 
 Every OTA instance of every ladder bench simulates the drawn OTA as extracted (capacitance only,
 parallel fingers merged by layout/merge_fingers.py); the bias block, the capacitor banks and the
