@@ -1,7 +1,9 @@
 """Measurement helpers for the CENOTA command benches."""
 
+import array
 import math
 import re
+import sys
 
 FIGURE = re.compile(r"^@@ ([a-z][a-z0-9_]*) = (\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
@@ -343,3 +345,78 @@ def tone_gain_db(drive, response, frequency, start, periods, grid=GRID_HZ):
     if out <= 0:
         raise MeasureError(f"response at {frequency:g} Hz is exactly zero, the record is not a simulation")
     return 20 * math.log10(out / into)
+
+
+# NGSPICE RAW FILES
+
+def read_raw(path):
+    """Vectors of the first real plot of an ngspice raw file, binary or ASCII.
+
+    Returns {name: (kind, [values])} in file order, where kind is ngspice's (time, voltage,
+    current). Node voltages are named without v().
+    """
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    header, names, kinds = {}, [], []
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: no data section")
+        line = data[position:end].decode("ascii", "replace").rstrip("\r")
+        position = end + 1
+        key, _, value = line.partition(":")
+        if key in ("Binary", "Values"):
+            body = key
+            break
+        if key == "Variables":
+            try:
+                count = int(header["No. Variables"])
+            except (KeyError, ValueError):
+                raise MeasureError(f"{path}: no variable count before the variables") from None
+            for _ in range(count):
+                end = data.find(b"\n", position)
+                fields = data[position:end].decode("ascii", "replace").split()
+                position = end + 1
+                if end < 0 or len(fields) < 3:
+                    raise MeasureError(f"{path}: garbled variable line {fields}")
+                name = fields[1].lower()
+                if name.startswith("v(") and name.endswith(")"):
+                    name = name[2:-1]
+                names.append(name)
+                kinds.append(fields[2].lower())
+            continue
+        header[key.strip()] = value.strip()
+
+    if "complex" in header.get("Flags", "").lower():
+        raise MeasureError(f"{path}: complex plot, expected a real one")
+    try:
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: no point count") from None
+    if not names or points < 2:
+        raise MeasureError(f"{path}: {len(names)} variables and {points} points")
+
+    width = len(names)
+    if body == "Binary":
+        values = array.array("d")
+        size = 8 * width * points
+        if len(data) - position < size:
+            raise MeasureError(f"{path}: {len(data) - position} bytes of data, expected {size}")
+        values.frombytes(data[position:position + size])
+        if sys.byteorder != "little":
+            values.byteswap()
+    else:
+        fields = data[position:].decode("ascii", "replace").split()
+        if len(fields) != points * (width + 1):
+            raise MeasureError(f"{path}: {len(fields)} fields, expected {points * (width + 1)}")
+        try:
+            values = [float(field) for index, field in enumerate(fields) if index % (width + 1)]
+        except ValueError:
+            raise MeasureError(f"{path}: a value is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: (kind, values[index::width]) for index, (name, kind) in enumerate(zip(names, kinds))}
