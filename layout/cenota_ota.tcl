@@ -25,7 +25,7 @@ namespace eval buffers {
     variable channels {}
 
     # Nets that cross the centre line on one track
-    variable shared {vdd vss pbias ibias en enb vcp vcn dpo dno}
+    variable shared {vdd vss pbias ibias en enb vcp vcn}
 
     # Lane x of each net of one buffer, left half
     variable lanes {gp -1.6 gn -2.2 lim -2.8 vbn -3.4 vbp -4.6 dn -5.2 dp -5.8 sp -7.0 sn -7.6 outx -8.2 out -8.8 nbl -10.0}
@@ -411,7 +411,7 @@ proc draw_buffers {x0 y0} {
     set m6_top [expr {$m6_base + ($::buffers::rows - 1) * $row}]
     set y [buffers_channel cm6 [expr {$m6_top + 3.8}] 1 {gn dn sn out}]
     foreach name {n4 n3 n2 n1} channel {cn4 cn3 cn2 cn1} nets {
-        {vss gp in out vbn gn outx vcn sn vcp ibias dno enb nbl}
+        {vss dno gp in out vbn gn outx vcp sn vcn ibias enb nbl}
         {vss ibias out vbp}
         {vss gn ibias vbn dn lim nbl}
         {vss gn enb vbn out ibias lim nbl}
@@ -424,7 +424,7 @@ proc draw_buffers {x0 y0} {
 
     set y [expr {$y + 0.8}]
     foreach name {p2 p1} channel {cp2 cp1} nets {
-        {vdd gp vbp dp lim pbias vcn vcp en dpo nbl}
+        {vdd dpo gp vbp dp lim vcp pbias en vcn nbl}
         {vdd gp vbn pbias en vbp sp outx vcp}
     } {
         set half [expr {max([buffers_half_height [set ${name}(1)]], [buffers_half_height [set ${name}(-1)]])}]
