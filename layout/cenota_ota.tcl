@@ -1189,20 +1189,23 @@ proc draw_cmfb {x0 y0} {
     cmfb_mos MLCN n 4 2 116.8 $y
     cmfb_mos MHLN1 n 1 10 120.98 $y
     cmfb_mos MHLN2 n 1 10 133.16 $y
+    cmfb_mos MOHDP n 1 1 8.0 $y
+    cmfb_mos MOHDN n 1 1 150.0 $y
     foreach {name left right} {
         MHLP2 vss hdp  MHLP1 hdp vss  MLCP ldp senp  MLR lm ls
         MOZ z vss  MOIB nb vss  MOVL vl vss  MNB nb vss  MNP pbias vss
         MLC vl lm  MLCN senn ldn  MHLN1 vss hdn  MHLN2 hdn vss
+        MOHDP vss hdp  MOHDN vss hdn
     } {
         cmfb_sd $name L $left 8
         cmfb_sd $name R $right 8
     }
 
     # PMOS CLAMPS AND BIAS
-    cmfb_band 9 ntop {ldp hdp senp x y pbias senn hdn ldn nb vl lm enb}
+    cmfb_band 9 ntop {ldp hdp senp x y pbias senn hdn ldn vl nb lm enb}
     foreach {name net} {
         MHLP2 nb  MHLP1 nb  MLCP vl  MLR lm  MOZ enb  MOIB enb  MOVL enb
-        MNB nb  MNP nb  MLC vl  MLCN vl  MHLN1 nb  MHLN2 nb
+        MNB nb  MNP nb  MLC vl  MLCN vl  MHLN1 nb  MHLN2 nb  MOHDP enb  MOHDN enb
     } {
         cmfb_gate $name $net 9
     }
@@ -1220,9 +1223,12 @@ proc draw_cmfb {x0 y0} {
     cmfb_mos MHCN p 8 2 112.4 $y
     cmfb_mos MLLN1 p 2 10 116.58 $y
     cmfb_mos MLLN2 p 2 10 128.76 $y
+    cmfb_mos MOLDP p 1 1 12.0 $y
+    cmfb_mos MOLDN p 1 1 154.0 $y
     foreach {name left right} {
         MLLP2 vdd ldp  MLLP1 ldp vdd  MHCP hdp senp  MOX x vdd  MOY y vdd
         MOPB pbias vdd  MPB pbias vdd  MHCN senn hdn  MLLN1 vdd ldn  MLLN2 ldn vdd
+        MOLDP vdd ldp  MOLDN vdd ldn
     } {
         cmfb_sd $name L $left 9
         cmfb_sd $name R $right 9
@@ -1233,7 +1239,7 @@ proc draw_cmfb {x0 y0} {
     cmfb_band 10 ntap {pbias vh hm en hs vss}
     foreach {name net} {
         MLLP2 pbias  MLLP1 pbias  MHCP vh  MHR hm  MOX en  MOY en  MOVH en
-        MOPB en  MPB pbias  MHC vh  MHCN vh  MLLN1 pbias  MLLN2 pbias
+        MOPB en  MPB pbias  MHC vh  MHCN vh  MLLN1 pbias  MLLN2 pbias  MOLDP en  MOLDN en
     } {
         cmfb_gate $name $net 10
     }
