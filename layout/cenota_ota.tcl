@@ -407,6 +407,10 @@ proc draw_buffers {x0 y0} {
     lappend n4(-1) {out_MDN1 1 10 1 vcn {vcn dno}} {out_MDN2 1 10 1 dno {dno vss}} {out_MOCN 1 1 1 enb {vcn vss}}
 
     # VERTICAL PLAN
+    # Track order matters while en switches. dno and dpo float between two off diodes with en
+    # low, so they sit beside their own rail on short tracks, never beside en or enb. vcp and
+    # vcn are released at a rail, so each lies beside tracks that move it inwards as en rises
+    # (vcp beside pbias, vcn beside en and ibias) and never beside the other.
     set m6_base 3.85
     set m6_top [expr {$m6_base + ($::buffers::rows - 1) * $row}]
     set y [buffers_channel cm6 [expr {$m6_top + 3.8}] 1 {gn dn sn out}]
@@ -1202,6 +1206,7 @@ proc draw_cmfb {x0 y0} {
     }
 
     # PMOS CLAMPS AND BIAS
+    # vl stays off the enb track, which runs the whole band to reach MOHDN.
     cmfb_band 9 ntop {ldp hdp senp x y pbias senn hdn ldn vl nb lm enb}
     foreach {name net} {
         MHLP2 nb  MHLP1 nb  MLCP vl  MLR lm  MOZ enb  MOIB enb  MOVL enb

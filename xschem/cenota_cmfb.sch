@@ -44,10 +44,12 @@ T {high clamps off} 1948 1362 0 0 0.2 0.2 {}
 T {two units limit
 the clamp to 200 nA} 2330 1458 0 0 0.2 0.2 {}
 T {CLAMP DRAIN HOLDS} 2860 830 0 0 0.3 0.3 {}
-T {held at vdd with en low, or
-pbias lifts it above vdd} 2948 1042 0 0 0.2 0.2 {}
-T {held at vss with en low, or
-nbias pulls it below vss} 2948 1522 0 0 0.2 0.2 {}
+T {1/1 switches hold the clamp
+drains at vdd with en low, or
+pbias lifts them above vdd} 2948 1042 0 0 0.2 0.2 {}
+T {1/1 switches hold the clamp
+drains at vss with en low, or
+nbias pulls them below vss} 2948 1522 0 0 0.2 0.2 {}
 N 20 0 20 100 {}
 N -40 100 -20 100 {}
 N -40 100 -40 150 {}
@@ -262,9 +264,9 @@ N 1660 1580 2130 1580 {}
 N 2130 1580 2270 1580 {}
 N 2270 1580 2550 1580 {}
 N 2920 970 2920 1000 {}
-N 3220 970 3220 1000 {}
+N 3320 970 3320 1000 {}
 N 2920 1480 2920 1510 {}
-N 3220 1480 3220 1510 {}
+N 3320 1480 3320 1510 {}
 C {iopin.sym} -300 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 680 0 1 {name=p2 lab=vss}
 C {ipin.sym} -300 260 0 0 {name=p3 lab=senp}
@@ -376,15 +378,15 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 2900 1000 0 0 {name=MOLDP l=1u w=1u ng=1 m=1 mode
 C {lab_pin.sym} 2880 1000 0 0 {name=l100 lab=en}
 C {lab_pin.sym} 2920 970 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 2920 1030 0 1 {name=l102 lab=ldp}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1000 0 0 {name=MOLDN l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3180 1000 0 0 {name=l103 lab=en}
-C {lab_pin.sym} 3220 970 0 1 {name=l104 lab=vdd}
-C {lab_pin.sym} 3220 1030 0 1 {name=l105 lab=ldn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 1000 0 0 {name=MOLDN l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3280 1000 0 0 {name=l103 lab=en}
+C {lab_pin.sym} 3320 970 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 3320 1030 0 1 {name=l105 lab=ldn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1480 0 0 {name=MOHDP l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 1480 0 0 {name=l106 lab=enb}
 C {lab_pin.sym} 2920 1510 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 2920 1450 0 1 {name=l108 lab=hdp}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1480 0 0 {name=MOHDN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3180 1480 0 0 {name=l109 lab=enb}
-C {lab_pin.sym} 3220 1510 0 1 {name=l110 lab=vss}
-C {lab_pin.sym} 3220 1450 0 1 {name=l111 lab=hdn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 1480 0 0 {name=MOHDN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3280 1480 0 0 {name=l109 lab=enb}
+C {lab_pin.sym} 3320 1510 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 3320 1450 0 1 {name=l111 lab=hdn}
