@@ -408,14 +408,15 @@ proc draw_buffers {x0 y0} {
 
     # VERTICAL PLAN
     # Track order matters while en switches. dno and dpo float between two off diodes with en
-    # low, so they sit beside their own rail on short tracks, never beside en or enb. vcp and
-    # vcn are released at a rail, so each lies beside tracks that move it inwards as en rises
-    # (vcp beside pbias, vcn beside en and ibias) and never beside the other.
+    # low, so they sit beside their own rail on short tracks, away from en and enb. vcp and vcn
+    # are released at a rail, so each lies beside tracks that move it inwards as en rises (vcp
+    # beside pbias and enb, vcn beside en) and never beside the other. outx keeps one vcp and
+    # one vcn neighbour, so that their opposite steps cancel on the outputs when en falls.
     set m6_base 3.85
     set m6_top [expr {$m6_base + ($::buffers::rows - 1) * $row}]
     set y [buffers_channel cm6 [expr {$m6_top + 3.8}] 1 {gn dn sn out}]
     foreach name {n4 n3 n2 n1} channel {cn4 cn3 cn2 cn1} nets {
-        {vss dno gp in out vbn gn outx vcp sn vcn ibias enb nbl}
+        {vss dno gp in out vbn gn outx vcn sn vcp enb ibias nbl}
         {vss ibias out vbp}
         {vss gn ibias vbn dn lim nbl}
         {vss gn enb vbn out ibias lim nbl}
