@@ -51,7 +51,7 @@ There were three causes:
   or vh held off) and its current limit (gate pbias or nbias). In operation each drain sits at
   its rail through the limit devices in triode. When MOPB pulls pbias to vdd (or MOIB pulls
   nbias to vss), the channel and overlap charge of MLLP, MLLN (two 2/10 each) and MHLP, MHLN
-  (two 1/10 each) lands on a drain of a few fF.
+  (two 1/10 each) lands on a drain net of about 13 fF of wiring.
 
 ## Fix
 
