@@ -25,7 +25,7 @@ namespace eval buffers {
     variable channels {}
 
     # Nets that cross the centre line on one track
-    variable shared {vdd vss pbias ibias en enb vcp vcn dpo dno}
+    variable shared {vdd vss pbias ibias en enb vcp vcn}
 
     # Lane x of each net of one buffer, left half
     variable lanes {gp -1.6 gn -2.2 lim -2.8 vbn -3.4 vbp -4.6 dn -5.2 dp -5.8 sp -7.0 sn -7.6 outx -8.2 out -8.8 nbl -10.0}
@@ -407,11 +407,16 @@ proc draw_buffers {x0 y0} {
     lappend n4(-1) {out_MDN1 1 10 1 vcn {vcn dno}} {out_MDN2 1 10 1 dno {dno vss}} {out_MOCN 1 1 1 enb {vcn vss}}
 
     # VERTICAL PLAN
+    # Track order matters while en switches. dno and dpo float between two off diodes with en
+    # low, so they sit beside their own rail on short tracks, away from en and enb. vcp and vcn
+    # are released at a rail, so each lies beside tracks that move it inwards as en rises (vcp
+    # beside pbias and enb, vcn beside en) and never beside the other. outx keeps one vcp and
+    # one vcn neighbour, so that their opposite steps cancel on the outputs when en falls.
     set m6_base 3.85
     set m6_top [expr {$m6_base + ($::buffers::rows - 1) * $row}]
     set y [buffers_channel cm6 [expr {$m6_top + 3.8}] 1 {gn dn sn out}]
     foreach name {n4 n3 n2 n1} channel {cn4 cn3 cn2 cn1} nets {
-        {vss gp in out vbn gn outx vcn sn vcp ibias dno enb nbl}
+        {vss dno gp in out vbn gn outx vcn sn vcp enb ibias nbl}
         {vss ibias out vbp}
         {vss gn ibias vbn dn lim nbl}
         {vss gn enb vbn out ibias lim nbl}
@@ -424,7 +429,7 @@ proc draw_buffers {x0 y0} {
 
     set y [expr {$y + 0.8}]
     foreach name {p2 p1} channel {cp2 cp1} nets {
-        {vdd gp vbp dp lim pbias vcn vcp en dpo nbl}
+        {vdd dpo gp vbp dp lim vcp pbias en vcn nbl}
         {vdd gp vbn pbias en vbp sp outx vcp}
     } {
         set half [expr {max([buffers_half_height [set ${name}(1)]], [buffers_half_height [set ${name}(-1)]])}]
@@ -1189,20 +1194,24 @@ proc draw_cmfb {x0 y0} {
     cmfb_mos MLCN n 4 2 116.8 $y
     cmfb_mos MHLN1 n 1 10 120.98 $y
     cmfb_mos MHLN2 n 1 10 133.16 $y
+    cmfb_mos MOHDP n 1 1 8.0 $y
+    cmfb_mos MOHDN n 1 1 150.0 $y
     foreach {name left right} {
         MHLP2 vss hdp  MHLP1 hdp vss  MLCP ldp senp  MLR lm ls
         MOZ z vss  MOIB nb vss  MOVL vl vss  MNB nb vss  MNP pbias vss
         MLC vl lm  MLCN senn ldn  MHLN1 vss hdn  MHLN2 hdn vss
+        MOHDP vss hdp  MOHDN vss hdn
     } {
         cmfb_sd $name L $left 8
         cmfb_sd $name R $right 8
     }
 
     # PMOS CLAMPS AND BIAS
-    cmfb_band 9 ntop {ldp hdp senp x y pbias senn hdn ldn nb vl lm enb}
+    # vl stays off the enb track, which runs the whole band to reach MOHDN.
+    cmfb_band 9 ntop {ldp hdp senp x y pbias senn hdn ldn vl nb lm enb}
     foreach {name net} {
         MHLP2 nb  MHLP1 nb  MLCP vl  MLR lm  MOZ enb  MOIB enb  MOVL enb
-        MNB nb  MNP nb  MLC vl  MLCN vl  MHLN1 nb  MHLN2 nb
+        MNB nb  MNP nb  MLC vl  MLCN vl  MHLN1 nb  MHLN2 nb  MOHDP enb  MOHDN enb
     } {
         cmfb_gate $name $net 9
     }
@@ -1220,9 +1229,12 @@ proc draw_cmfb {x0 y0} {
     cmfb_mos MHCN p 8 2 112.4 $y
     cmfb_mos MLLN1 p 2 10 116.58 $y
     cmfb_mos MLLN2 p 2 10 128.76 $y
+    cmfb_mos MOLDP p 1 1 12.0 $y
+    cmfb_mos MOLDN p 1 1 154.0 $y
     foreach {name left right} {
         MLLP2 vdd ldp  MLLP1 ldp vdd  MHCP hdp senp  MOX x vdd  MOY y vdd
         MOPB pbias vdd  MPB pbias vdd  MHCN senn hdn  MLLN1 vdd ldn  MLLN2 ldn vdd
+        MOLDP vdd ldp  MOLDN vdd ldn
     } {
         cmfb_sd $name L $left 9
         cmfb_sd $name R $right 9
@@ -1233,7 +1245,7 @@ proc draw_cmfb {x0 y0} {
     cmfb_band 10 ntap {pbias vh hm en hs vss}
     foreach {name net} {
         MLLP2 pbias  MLLP1 pbias  MHCP vh  MHR hm  MOX en  MOY en  MOVH en
-        MOPB en  MPB pbias  MHC vh  MHCN vh  MLLN1 pbias  MLLN2 pbias
+        MOPB en  MPB pbias  MHC vh  MHCN vh  MLLN1 pbias  MLLN2 pbias  MOLDP en  MOLDN en
     } {
         cmfb_gate $name $net 10
     }
