@@ -14,26 +14,9 @@ alter vcode0 dc = $&bit
 alter vcode1 dc = $&bit
 
 * TONE AND EN
-* en falls at 40 ms and rises at 42 ms, each edge 10 us. Each edge is given as 21 points 0.5 us
-* apart, because with one 10 us ramp ngspice stopped at ss with "timestep too small" 2 us into
-* the fall, even with en squared in the bias block.
+* en falls at 40 ms and rises at 42 ms, each over 10 us
 alter @vdrive[sin] = [ 0 50m 50 ]
-set edge = ( 0 $&vs )
-let k = 0
-while k <= 20
-  let t = 40e-3 + k*0.5e-6
-  let level = (1 - k/20)*vs
-  set edge = ( $edge $&t $&level )
-  let k = k + 1
-end
-let k = 0
-while k <= 20
-  let t = 42e-3 + k*0.5e-6
-  let level = k/20*vs
-  set edge = ( $edge $&t $&level )
-  let k = k + 1
-end
-alter @ven[pwl] = [ $edge ]
+alter @ven[pwl] = [ 0 $&vs 40e-3 $&vs 40.01e-3 0 42e-3 0 42.01e-3 $&vs ]
 save outd vcm outp outn xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n xdut.v4p xdut.v4n
 tran 20u 82m
 wrdata enable.dat v(outd)

@@ -15,18 +15,9 @@ alter vcode1 dc = $&bit
 alter vcode2 dc = $&bit
 
 * EN FALLS AT 12 MS
-* a 10 us edge given as 21 points 0.5 us apart, as in the enable bench: one plain 10 us ramp
-* stopped the enable bench at ss with "timestep too small" even with en squared
+* one 10 us ramp
 let fall = vsupply
-set edge = ( 0 $&fall )
-let k = 0
-while k <= 20
-  let t = 12e-3 + k*0.5e-6
-  let level = (1 - k/20)*fall
-  set edge = ( $edge $&t $&level )
-  let k = k + 1
-end
-alter @ven[pwl] = [ $edge ]
+alter @ven[pwl] = [ 0 $&fall 12e-3 $&fall 12.01e-3 0 ]
 save vsupply vsup#branch refsupply vrefsupply#branch vcm outp outn xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n xdut.v4p xdut.v4n
 tran 10u 24m
 
