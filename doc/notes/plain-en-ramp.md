@@ -109,7 +109,8 @@ core:
 | ff | 79.78 | 15.75 | 156 s |
 
 These runs went three at a time on a machine shared with other work, so their wall times are
-high. The enable bench at ss alone took 229 s.
+high. The enable bench at ss alone took 229 s, and the same bench with the former 21 points an
+edge took 230 s on the same circuit, with the same figures.
 
 Scratch copies of the enable bench at ss with the same circuit, in which only the edges change:
 
