@@ -8,8 +8,8 @@ T {ENABLE} -60 790 0 0 0.3 0.3 {}
 T {REFERENCE} 220 -70 0 0 0.3 0.3 {}
 T {PMOS BIAS} 680 -70 0 0 0.3 0.3 {}
 T {OUTPUTS} 1560 -70 0 0 0.3 0.3 {}
-T {takes iref to vss,
-2 mV at 1 uA} 288 622 0 0 0.2 0.2 {}
+T {holds ref at vss
+with en low} 288 622 0 0 0.2 0.2 {}
 T {ten units of the OTA
 nbias device} 608 622 0 0 0.2 0.2 {}
 T {quarter density,
@@ -36,6 +36,7 @@ T {weak feedback gives
 0.8 V of hysteresis} 160 1010 0 0 0.2 0.2 {}
 T {1u channels switch the holds of
 twelve OTAs in tens of ns} 300 1240 0 0 0.2 0.2 {}
+T {opens the reference with en low,\n2 mV at 1 uA} 140 380 0 0 0.2 0.2 {}
 N 280 580 280 680 {}
 N 420 550 420 680 {}
 N 600 580 600 680 {}
@@ -169,7 +170,7 @@ N 540 1060 540 1130 {}
 N 540 1060 620 1060 {}
 C {iopin.sym} -300 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 680 0 1 {name=p2 lab=vss}
-C {ipin.sym} -300 470 0 0 {name=p3 lab=iref}
+C {ipin.sym} -300 300 0 0 {name=p3 lab=iref}
 C {ipin.sym} -300 1070 0 0 {name=p4 lab=en}
 C {opin.sym} 1980 400 0 0 {name=p7 lab=en_out}
 C {opin.sym} 1980 440 0 0 {name=p5 lab=enb}
@@ -229,3 +230,9 @@ C {lab_pin.sym} 620 1060 0 1 {name=l35 lab=enb}
 C {lab_pin.sym} 20 1060 0 0 {name=l36 lab=trip}
 C {lab_pin.sym} 20 960 0 0 {name=l37 lab=stackp}
 C {lab_pin.sym} 20 1180 0 0 {name=l38 lab=stackn}
+C {lab_pin.sym} -300 470 0 0 {name=l101 lab=ref}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 330 0 0 {name=MSW l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 330 0 0 {name=l102 lab=en_out}
+C {lab_pin.sym} 120 300 0 1 {name=l103 lab=iref}
+C {lab_pin.sym} 120 360 0 1 {name=l104 lab=ref}
+C {lab_pin.sym} 120 330 0 1 {name=l105 lab=vss}

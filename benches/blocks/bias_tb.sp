@@ -12,8 +12,16 @@ ven en 0 dc {vdd} pwl(0 0 10u {vdd})
 vss vss 0 0
 
 * REFERENCE CURRENT
-iref 0 iref dc 1u
-rref iref 0 100meg
+* the PMOS copy of the ladder fixture, on a supply of its own
+vrefsupply refsupply 0 dc {vdd}
+vrefmirror refmirror 0 dc {vdd}
+iiref refcascode 0 dc 1u
+xrefdiode refgate refgate refmirror refmirror sg13_hv_pmos w=10u l=5u ng=1 m=1
+xrefdiodecascode refcascode refcascode refgate refmirror sg13_hv_pmos w=10u l=5u ng=1 m=1
+xrefcopy refdrain refgate refsupply refsupply sg13_hv_pmos w=10u l=5u ng=1 m=1
+xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 m=1
+crefgate refgate refmirror 2p
+crefcascode refcascode refmirror 2p
 
 XDUT vdd vss iref en en_out enb o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 cenota_bias
 

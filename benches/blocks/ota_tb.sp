@@ -9,13 +9,19 @@ CENOTA OTA branch currents, leaves wired as in cenota_ota, fed by the bias block
 .param code=7
 
 * SUPPLY AND REFERENCES
-* iref comes from a supply of its own through the ladder fixture's 100 Mohm, so that both
-* parts of the power row can be read apart
+* iref comes from the ladder fixture's PMOS copy on a supply of its own, so that both parts of
+* the power row can be read apart
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrefsupply refsupply 0 {vdd}
-iiref refsupply iref 1u
-riref refsupply iref 100meg
+vrefsupply refsupply 0 dc {vdd}
+vrefmirror refmirror 0 dc {vdd}
+iiref refcascode 0 dc 1u
+xrefdiode refgate refgate refmirror refmirror sg13_hv_pmos w=10u l=5u ng=1 m=1
+xrefdiodecascode refcascode refcascode refgate refmirror sg13_hv_pmos w=10u l=5u ng=1 m=1
+xrefcopy refdrain refgate refsupply refsupply sg13_hv_pmos w=10u l=5u ng=1 m=1
+xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 m=1
+crefgate refgate refmirror 2p
+crefcascode refcascode refmirror 2p
 evcm vcm 0 vdd 0 0.5
 ven en 0 {vdd}
 vcode0 b0 0 {vdd*(code - 2*floor(code/2))}

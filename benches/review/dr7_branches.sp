@@ -8,7 +8,15 @@
 * SUPPLY AND REFERENCES
 vsup vdd 0 dc {vdd}
 vvcm vcm 0 dc {vdd/2}
-iiref vdd iref dc 1u
+vrefsupply refsupply 0 dc {vdd}
+vrefmirror refmirror 0 dc {vdd}
+iiref refcascode 0 dc 1u
+xrefdiode refgate refgate refmirror refmirror sg13_hv_pmos w=10u l=5u ng=1 m=1
+xrefdiodecascode refcascode refcascode refgate refmirror sg13_hv_pmos w=10u l=5u ng=1 m=1
+xrefcopy refdrain refgate refsupply refsupply sg13_hv_pmos w=10u l=5u ng=1 m=1
+xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 m=1
+crefgate refgate refmirror 2p
+crefcascode refcascode refmirror 2p
 ven en 0 dc {vdd}
 vcode0 b0 0 dc {vdd}
 vcode1 b1 0 dc {vdd}

@@ -28,3 +28,8 @@ r10 ibias10 vss 7meg
 i11 vdd ibias11 dc 100n
 r11 ibias11 vss 7meg
 .ends
+* a resistor in place of each kit PMOS of the fixture's reference copy, because the test loads
+* no MOS models
+.subckt sg13_hv_pmos d g s b w=1u l=1u ng=1 m=1
+rds d s 1meg
+.ends
