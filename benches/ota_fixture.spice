@@ -18,13 +18,13 @@ xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 
 crefgate refgate refmirror 2p
 crefcascode refcascode refmirror 2p
 ven en 0 dc {vdd}
-vcode0 b0 0 dc {vdd*(code - 2*floor(code/2))}
-vcode1 b1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 b2 0 dc {vdd*floor(code/4)}
+vcode0 code0 0 dc {vdd*(code - 2*floor(code/2))}
+vcode1 code1 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 dc {vdd*floor(code/4)}
 
 * BIAS
 * the eleven other outputs feed the ibias diodes of the OTAs that are not simulated
-xbias vdd vss iref en en_ota enb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
+xbias vdd vss iref en code0 code1 code2 en_ota enb b0 b1 b2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
 xload1 ib1 ib1 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload2 ib2 ib2 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload3 ib3 ib3 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1

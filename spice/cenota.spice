@@ -6,23 +6,23 @@
 .subckt cenota vdd vss inp inn outp outn vcm iref en code0 code1 code2
 
 * BIAS
-xbias vdd vss iref en en_ota enb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
+xbias vdd vss iref en code0 code1 code2 en_ota enb b0 b1 b2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
 
 * LADDER
 * Every OTA sources Gm*(inp - inn) into outp. A negative ladder branch swaps its inputs.
 * Its CMFB senses the node that it drives.
-xgin1 vdd vss inp inn v1p v1n v1p v1n vcm ib0 code0 code1 code2 en_ota enb cenota_ota
-xgin2 vdd vss inp inn v1p v1n v1p v1n vcm ib1 code0 code1 code2 en_ota enb cenota_ota
-xgs   vdd vss v1n v1p v1p v1n v1p v1n vcm ib2 code0 code1 code2 en_ota enb cenota_ota
-xg21  vdd vss v2n v2p v1p v1n v1p v1n vcm ib3 code0 code1 code2 en_ota enb cenota_ota
-xg12  vdd vss v1p v1n v2p v2n v2p v2n vcm ib4 code0 code1 code2 en_ota enb cenota_ota
-xg32  vdd vss v3n v3p v2p v2n v2p v2n vcm ib5 code0 code1 code2 en_ota enb cenota_ota
-xg23  vdd vss v2p v2n v3p v3n v3p v3n vcm ib6 code0 code1 code2 en_ota enb cenota_ota
-xg43  vdd vss v4n v4p v3p v3n v3p v3n vcm ib7 code0 code1 code2 en_ota enb cenota_ota
-xg34  vdd vss v3p v3n v4p v4n v4p v4n vcm ib8 code0 code1 code2 en_ota enb cenota_ota
-xg54  vdd vss outn outp v4p v4n v4p v4n vcm ib9 code0 code1 code2 en_ota enb cenota_ota
-xg45  vdd vss v4p v4n outp outn outp outn vcm ib10 code0 code1 code2 en_ota enb cenota_ota
-xgl   vdd vss outn outp outp outn outp outn vcm ib11 code0 code1 code2 en_ota enb cenota_ota
+xgin1 vdd vss inp inn v1p v1n v1p v1n vcm ib0 b0 b1 b2 en_ota enb cenota_ota
+xgin2 vdd vss inp inn v1p v1n v1p v1n vcm ib1 b0 b1 b2 en_ota enb cenota_ota
+xgs   vdd vss v1n v1p v1p v1n v1p v1n vcm ib2 b0 b1 b2 en_ota enb cenota_ota
+xg21  vdd vss v2n v2p v1p v1n v1p v1n vcm ib3 b0 b1 b2 en_ota enb cenota_ota
+xg12  vdd vss v1p v1n v2p v2n v2p v2n vcm ib4 b0 b1 b2 en_ota enb cenota_ota
+xg32  vdd vss v3n v3p v2p v2n v2p v2n vcm ib5 b0 b1 b2 en_ota enb cenota_ota
+xg23  vdd vss v2p v2n v3p v3n v3p v3n vcm ib6 b0 b1 b2 en_ota enb cenota_ota
+xg43  vdd vss v4n v4p v3p v3n v3p v3n vcm ib7 b0 b1 b2 en_ota enb cenota_ota
+xg34  vdd vss v3p v3n v4p v4n v4p v4n vcm ib8 b0 b1 b2 en_ota enb cenota_ota
+xg54  vdd vss outn outp v4p v4n v4p v4n vcm ib9 b0 b1 b2 en_ota enb cenota_ota
+xg45  vdd vss v4p v4n outp outn outp outn vcm ib10 b0 b1 b2 en_ota enb cenota_ota
+xgl   vdd vss outn outp outp outn outp outn vcm ib11 b0 b1 b2 en_ota enb cenota_ota
 
 * INTEGRATING CAPACITORS
 * Ci = gi*Gm/(2*pi*fc) with a 10.62 pF unit: the OTA gives 16.7 nS at 1.0 times nominal, because

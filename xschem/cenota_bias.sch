@@ -28,15 +28,27 @@ twelve outputs} 1560 346 0 0 0.2 0.2 {}
 T {copy of MPR} 1835 78 0 0 0.2 0.2 {}
 T {cascode, holds
 2% over supply} 1748 302 0 0 0.2 0.2 {}
-T {long stacks hold the crossing
-current near 3 uA on a 10 us en} -200 1280 0 0 0.2 0.2 {}
-T {three times wide, so the two
-thresholds sit about vdd/2} -200 880 0 0 0.2 0.2 {}
+T {W/L 0.05, short channels keep the
+gate charge small on an en edge} -200 1280 0 0 0.2 0.2 {}
+T {W/L 0.15, three times the NMOS,
+so both thresholds sit near vdd/2} -200 880 0 0 0.2 0.2 {}
 T {weak feedback gives
-0.8 V of hysteresis} 160 1010 0 0 0.2 0.2 {}
+0.4 V of hysteresis} 160 1010 0 0 0.2 0.2 {}
 T {1u channels switch the holds of
 twelve OTAs in tens of ns} 300 1240 0 0 0.2 0.2 {}
 T {opens the reference with en low,\n2 mV at 1 uA} 140 380 0 0 0.2 0.2 {}
+T {hold pr and po at vdd so that the\ncascodes cannot lift them on en falling;\nsmallest device, little charge on en rising} 2200 330 0 0 0.2 0.2 {}
+T {1 Mohm and 0.5 pF: a 10 ns en\nreaches the trigger in about 1 us} -980 1160 0 0 0.2 0.2 {}
+T {three diodes pull an open en low,\n1.7 nA (ss) to 17 nA (ff) at vdd} -620 1260 0 0 0.2 0.2 {}
+T {18 fF holds stackp within 50 mV of vss\nwhen en falls slowly, 130 mV without} 440 870 0 0 0.2 0.2 {}
+T {10 nA pull-downs, a tenth of\none output, off with en low} -880 1620 0 0 0.2 0.2 {}
+T {W/L 0.05 and 0.025 put the threshold\nnear vdd/2 and hold the crossing\ncurrent near 1.5 uA} -560 1640 0 0 0.2 0.2 {}
+T {source on en_late, so b falls after enb;\nMDN limits the crossing current,\nMDP and MDS are small for little charge} -160 1640 0 0 0.2 0.2 {}
+T {100 fF slows b on an en edge, so\ncodeb stays within 85 mV of vss} 380 1630 0 0 0.2 0.2 {}
+T {en one inverter after enb} 640 1640 0 0 0.2 0.2 {}
+T {CODE PINS} -860 1380 0 0 0.3 0.3 {}
+T {EN INPUT} -980 900 0 0 0.3 0.3 {}
+T {HOLDS} 2150 -70 0 0 0.3 0.3 {}
 N 280 580 280 680 {}
 N 420 550 420 680 {}
 N 600 580 600 680 {}
@@ -171,9 +183,11 @@ N 540 1060 620 1060 {}
 C {iopin.sym} -300 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 680 0 1 {name=p2 lab=vss}
 C {ipin.sym} -300 300 0 0 {name=p3 lab=iref}
-C {ipin.sym} -300 1070 0 0 {name=p4 lab=en}
+C {ipin.sym} -960 1010 0 0 {name=p4 lab=en}
+C {ipin.sym} -960 1460 0 0 {name=p8 lab=code[0..2]}
 C {opin.sym} 1980 400 0 0 {name=p7 lab=en_out}
 C {opin.sym} 1980 440 0 0 {name=p5 lab=enb}
+C {opin.sym} 1980 480 0 0 {name=p9 lab=b[0..2]}
 C {opin.sym} 1980 340 0 0 {name=p6 lab=ibias[0..11]}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 580 0 0 {name=MOFF l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 580 0 0 {name=l9 lab=enb}
@@ -203,12 +217,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1720 100 0 0 {name=MO[0..11] l=10u w=2u ng=1 m=1 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 260 0 0 {name=MOC[0..11] l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1790 260 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 1740 180 0 1 {name=l21 lab=po[0..11]}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MSP1 l=20u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MSP2 l=20u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1140 0 0 {name=MSN2 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1240 0 0 {name=MSN1 l=20u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 990 0 0 {name=MSPF l=40u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 160 1160 0 0 {name=MSNF l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MSP1 l=3u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MSP2 l=3u w=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1140 0 0 {name=MSN2 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1240 0 0 {name=MSN1 l=6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 990 0 0 {name=MSPF l=12u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 1160 0 0 {name=MSNF l=12u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 960 0 0 {name=MEP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1160 0 0 {name=MEN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 960 0 0 {name=MBP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -231,8 +245,88 @@ C {lab_pin.sym} 20 1060 0 0 {name=l36 lab=trip}
 C {lab_pin.sym} 20 960 0 0 {name=l37 lab=stackp}
 C {lab_pin.sym} 20 1180 0 0 {name=l38 lab=stackn}
 C {lab_pin.sym} -300 470 0 0 {name=l101 lab=ref}
+C {lab_pin.sym} -300 1070 0 0 {name=l102 lab=en_filtered}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 330 0 0 {name=MSW l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 330 0 0 {name=l102 lab=en_out}
-C {lab_pin.sym} 120 300 0 1 {name=l103 lab=iref}
-C {lab_pin.sym} 120 360 0 1 {name=l104 lab=ref}
-C {lab_pin.sym} 120 330 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 80 330 0 0 {name=l103 lab=en_out}
+C {lab_pin.sym} 120 300 0 1 {name=l104 lab=iref}
+C {lab_pin.sym} 120 360 0 1 {name=l105 lab=ref}
+C {lab_pin.sym} 120 330 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2150 100 0 0 {name=MUR l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2130 100 0 0 {name=l107 lab=en_out}
+C {lab_pin.sym} 2170 70 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 2170 130 0 1 {name=l109 lab=pr}
+C {lab_pin.sym} 2170 100 0 1 {name=l110 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2150 260 0 0 {name=MUO[0..11] l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2130 260 0 0 {name=l111 lab=en_out}
+C {lab_pin.sym} 2170 230 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} 2170 290 0 1 {name=l113 lab=po[0..11]}
+C {lab_pin.sym} 2170 260 0 1 {name=l114 lab=vdd}
+C {sg13g2_pr/rhigh.sym} -900 1100 0 0 {name=RIN w=0.5e-6 l=368e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -900 1070 0 1 {name=l115 lab=en}
+C {lab_pin.sym} -900 1130 0 1 {name=l116 lab=en_filtered}
+C {sg13g2_pr/cap_cmim.sym} -760 1100 0 0 {name=CIN model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {lab_pin.sym} -760 1070 0 1 {name=l117 lab=en_filtered}
+C {lab_pin.sym} -760 1130 0 1 {name=l118 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -560 1000 0 0 {name=MPE1 l=130u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 1000 0 0 {name=l119 lab=en_filtered}
+C {lab_pin.sym} -540 970 0 1 {name=l120 lab=en_filtered}
+C {lab_pin.sym} -540 1030 0 1 {name=l121 lab=pde1}
+C {lab_pin.sym} -540 1000 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -560 1100 0 0 {name=MPE2 l=130u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 1100 0 0 {name=l123 lab=pde1}
+C {lab_pin.sym} -540 1070 0 1 {name=l124 lab=pde1}
+C {lab_pin.sym} -540 1130 0 1 {name=l125 lab=pde2}
+C {lab_pin.sym} -540 1100 0 1 {name=l126 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -560 1200 0 0 {name=MPE3 l=130u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -580 1200 0 0 {name=l127 lab=pde2}
+C {lab_pin.sym} -540 1170 0 1 {name=l128 lab=pde2}
+C {lab_pin.sym} -540 1230 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} -540 1200 0 1 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 820 0 0 {name=MCAP l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 820 0 0 {name=l131 lab=stackp}
+C {lab_pin.sym} 420 790 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 420 850 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 420 820 0 1 {name=l134 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -820 1560 0 0 {name=MPD[0..2] l=100u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -840 1560 0 0 {name=l135 lab=ref}
+C {lab_pin.sym} -800 1530 0 1 {name=l136 lab=code[0..2]}
+C {lab_pin.sym} -800 1590 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} -800 1560 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 1460 0 0 {name=MCP[0..2] l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 1460 0 0 {name=l139 lab=code[0..2]}
+C {lab_pin.sym} -480 1430 0 1 {name=l140 lab=vdd}
+C {lab_pin.sym} -480 1490 0 1 {name=l141 lab=codeb[0..2]}
+C {lab_pin.sym} -480 1460 0 1 {name=l142 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -500 1580 0 0 {name=MCN[0..2] l=12u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -520 1580 0 0 {name=l143 lab=code[0..2]}
+C {lab_pin.sym} -480 1550 0 1 {name=l144 lab=codeb[0..2]}
+C {lab_pin.sym} -480 1610 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} -480 1580 0 1 {name=l146 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 1460 0 0 {name=MDP[0..2] l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -120 1460 0 0 {name=l147 lab=codeb[0..2]}
+C {lab_pin.sym} -80 1430 0 1 {name=l148 lab=en_late}
+C {lab_pin.sym} -80 1490 0 1 {name=l149 lab=b[0..2]}
+C {lab_pin.sym} -80 1460 0 1 {name=l150 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 1580 0 0 {name=MDN[0..2] l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 1580 0 0 {name=l151 lab=codeb[0..2]}
+C {lab_pin.sym} -80 1550 0 1 {name=l152 lab=b[0..2]}
+C {lab_pin.sym} -80 1610 0 1 {name=l153 lab=vss}
+C {lab_pin.sym} -80 1580 0 1 {name=l154 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 1580 0 0 {name=MDS[0..2] l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1580 0 0 {name=l155 lab=enb}
+C {lab_pin.sym} 160 1550 0 1 {name=l156 lab=b[0..2]}
+C {lab_pin.sym} 160 1610 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 160 1580 0 1 {name=l158 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 340 1580 0 0 {name=CB[0..2] model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 340 1550 0 1 {name=l159 lab=b[0..2]}
+C {lab_pin.sym} 340 1610 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1460 0 0 {name=MLP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1460 0 0 {name=l161 lab=enb}
+C {lab_pin.sym} 620 1430 0 1 {name=l162 lab=vdd}
+C {lab_pin.sym} 620 1490 0 1 {name=l163 lab=en_late}
+C {lab_pin.sym} 620 1460 0 1 {name=l164 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1580 0 0 {name=MLN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1580 0 0 {name=l165 lab=enb}
+C {lab_pin.sym} 620 1550 0 1 {name=l166 lab=en_late}
+C {lab_pin.sym} 620 1610 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 620 1580 0 1 {name=l168 lab=vss}

@@ -23,7 +23,7 @@ xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 
 crefgate refgate refmirror 2p
 crefcascode refcascode refmirror 2p
 
-XDUT vdd vss iref en en_out enb o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 cenota_bias
+XDUT vdd vss iref en vss vss vss en_out enb b0 b1 b2 o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 cenota_bias
 
 * OTA BIAS DIODES
 * One ammeter and one diode per output, with the route to each OTA as wire load.

@@ -24,14 +24,14 @@ crefgate refgate refmirror 2p
 crefcascode refcascode refmirror 2p
 evcm vcm 0 vdd 0 0.5
 ven en 0 {vdd}
-vcode0 b0 0 {vdd*(code - 2*floor(code/2))}
-vcode1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 b2 0 {vdd*floor(code/4)}
+vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*floor(code/4)}
 
 * BIAS BLOCK
 * ibias0 feeds the OTA, the other eleven outputs feed diodes as the OTAs that are not here
 vbiasblock vdd dbias 0
-xbias dbias vss iref en en_ota enb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
+xbias dbias vss iref en code0 code1 code2 en_ota enb b0 b1 b2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
 xload1 ib1 ib1 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload2 ib2 ib2 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload3 ib3 ib3 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1

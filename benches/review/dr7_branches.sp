@@ -18,10 +18,10 @@ xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 
 crefgate refgate refmirror 2p
 crefcascode refcascode refmirror 2p
 ven en 0 dc {vdd}
-vcode0 b0 0 dc {vdd}
-vcode1 b1 0 dc {vdd}
-vcode2 b2 0 dc 0
-xbias vdd 0 iref en en_ota enb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
+vcode0 code0 0 dc {vdd}
+vcode1 code1 0 dc {vdd}
+vcode2 code2 0 dc 0
+xbias vdd 0 iref en code0 code1 code2 en_ota enb b0 b1 b2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
 xload1 ib1 ib1 0 0 sg13_hv_nmos w=1u l=10u ng=1 m=1
 
 * ONE OTA, EACH BLOCK ON ITS OWN AMMETER

@@ -1,6 +1,6 @@
 * Behavioural stand-in for the bias block in the common-mode loop test. It is no part of CENOTA:
 * each output sources 100 nA into 7 Mohm, and en_out and enb sit at vdd and vss as they do with en high.
-.subckt cenota_bias vdd vss iref en en_out enb ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 ibias9 ibias10 ibias11
+.subckt cenota_bias vdd vss iref en code0 code1 code2 en_out enb b0 b1 b2 ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 ibias9 ibias10 ibias11
 venb enb vss 0
 venout en_out vdd 0
 i0 vdd ibias0 dc 100n
@@ -27,6 +27,9 @@ i10 vdd ibias10 dc 100n
 r10 ibias10 vss 7meg
 i11 vdd ibias11 dc 100n
 r11 ibias11 vss 7meg
+eb0 b0 vss code0 vss 1
+eb1 b1 vss code1 vss 1
+eb2 b2 vss code2 vss 1
 .ends
 * a resistor in place of each kit PMOS of the fixture's reference copy, because the test loads
 * no MOS models
