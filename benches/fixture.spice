@@ -12,8 +12,7 @@ vgnd vss 0 0
 * that vsup carries the filter's current alone and an open iref pin rises only to that supply.
 * The copy's diodes take their 1 uA from vrefmirror, so vrefsupply delivers only what enters the pin.
 * The 100 Mohm across the copy is the reference's output resistance, with which the code table was
-* set, and 1 pF is the pad of the pin; without it a transient at ff stopped with "timestep too
-* small" at refcascode when the switch closed.
+* set.
 vvcm vcmsource 0 dc {vdd/2}
 rvcm vcmsource vcm 10k
 vrefsupply refsupply 0 dc {vdd}
@@ -26,7 +25,6 @@ xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 
 crefgate refgate refmirror 2p
 crefcascode refcascode refmirror 2p
 riref refsupply iref 100meg
-cpin iref vss 1p
 ven en 0 dc {vdd}
 vcode0 code0 0 dc 0
 vcode1 code1 0 dc 0

@@ -15,7 +15,6 @@ xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 
 crefgate refgate refmirror 2p
 crefcascode refcascode refmirror 2p
 riref refsupply iref 100meg
-cpin iref vss 1p
 ven en 0 dc {vdd}
 vcode0 code0 0 dc 0
 vcode1 code1 0 dc 0

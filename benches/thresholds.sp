@@ -17,7 +17,6 @@ xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 
 crefgate refgate refmirror 2p
 crefcascode refcascode refmirror 2p
 riref refsupply iref 100meg
-cpin iref 0 1p
 .ends
 vrefsupply refsupply 0 dc {vdd}
 vrefmirror refmirror 0 dc {vdd}

@@ -41,6 +41,7 @@ T {hold pr and po at vdd so that the\ncascodes cannot lift them on en falling;\n
 T {1 Mohm and 0.5 pF: a 10 ns en\nreaches the trigger in about 1 us} -980 1160 0 0 0.2 0.2 {}
 T {three diodes pull an open en low,\n1.7 nA (ss) to 17 nA (ff) at vdd} -620 1260 0 0 0.2 0.2 {}
 T {18 fF holds stackp within 50 mV of vss\nwhen en falls slowly, 130 mV without} 440 870 0 0 0.2 0.2 {}
+T {100 fF slows the snap of the trigger,\nwhich stopped transients at the edge} 740 950 0 0 0.2 0.2 {}
 T {10 nA pull-downs, a tenth of\none output, off with en low} -880 1620 0 0 0.2 0.2 {}
 T {W/L 0.05 and 0.025 put the threshold\nnear vdd/2 and hold the crossing\ncurrent near 1.5 uA} -560 1640 0 0 0.2 0.2 {}
 T {source on en_late, so b falls after enb;\nMDN limits the crossing current,\nMDP and MDS are small for little charge} -160 1640 0 0 0.2 0.2 {}
@@ -287,46 +288,49 @@ C {lab_pin.sym} 380 820 0 0 {name=l131 lab=stackp}
 C {lab_pin.sym} 420 790 0 1 {name=l132 lab=vdd}
 C {lab_pin.sym} 420 850 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 420 820 0 1 {name=l134 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CTRIP model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 870 0 1 {name=l135 lab=trip}
+C {lab_pin.sym} 700 930 0 1 {name=l136 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -820 1560 0 0 {name=MPD[0..2] l=100u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -840 1560 0 0 {name=l135 lab=ref}
-C {lab_pin.sym} -800 1530 0 1 {name=l136 lab=code[0..2]}
-C {lab_pin.sym} -800 1590 0 1 {name=l137 lab=vss}
-C {lab_pin.sym} -800 1560 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} -840 1560 0 0 {name=l137 lab=ref}
+C {lab_pin.sym} -800 1530 0 1 {name=l138 lab=code[0..2]}
+C {lab_pin.sym} -800 1590 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} -800 1560 0 1 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -500 1460 0 0 {name=MCP[0..2] l=6u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -520 1460 0 0 {name=l139 lab=code[0..2]}
-C {lab_pin.sym} -480 1430 0 1 {name=l140 lab=vdd}
-C {lab_pin.sym} -480 1490 0 1 {name=l141 lab=codeb[0..2]}
-C {lab_pin.sym} -480 1460 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} -520 1460 0 0 {name=l141 lab=code[0..2]}
+C {lab_pin.sym} -480 1430 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} -480 1490 0 1 {name=l143 lab=codeb[0..2]}
+C {lab_pin.sym} -480 1460 0 1 {name=l144 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} -500 1580 0 0 {name=MCN[0..2] l=12u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -520 1580 0 0 {name=l143 lab=code[0..2]}
-C {lab_pin.sym} -480 1550 0 1 {name=l144 lab=codeb[0..2]}
-C {lab_pin.sym} -480 1610 0 1 {name=l145 lab=vss}
-C {lab_pin.sym} -480 1580 0 1 {name=l146 lab=vss}
+C {lab_pin.sym} -520 1580 0 0 {name=l145 lab=code[0..2]}
+C {lab_pin.sym} -480 1550 0 1 {name=l146 lab=codeb[0..2]}
+C {lab_pin.sym} -480 1610 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} -480 1580 0 1 {name=l148 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 1460 0 0 {name=MDP[0..2] l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -120 1460 0 0 {name=l147 lab=codeb[0..2]}
-C {lab_pin.sym} -80 1430 0 1 {name=l148 lab=en_late}
-C {lab_pin.sym} -80 1490 0 1 {name=l149 lab=b[0..2]}
-C {lab_pin.sym} -80 1460 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} -120 1460 0 0 {name=l149 lab=codeb[0..2]}
+C {lab_pin.sym} -80 1430 0 1 {name=l150 lab=en_late}
+C {lab_pin.sym} -80 1490 0 1 {name=l151 lab=b[0..2]}
+C {lab_pin.sym} -80 1460 0 1 {name=l152 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 1580 0 0 {name=MDN[0..2] l=20u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -120 1580 0 0 {name=l151 lab=codeb[0..2]}
-C {lab_pin.sym} -80 1550 0 1 {name=l152 lab=b[0..2]}
-C {lab_pin.sym} -80 1610 0 1 {name=l153 lab=vss}
-C {lab_pin.sym} -80 1580 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} -120 1580 0 0 {name=l153 lab=codeb[0..2]}
+C {lab_pin.sym} -80 1550 0 1 {name=l154 lab=b[0..2]}
+C {lab_pin.sym} -80 1610 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} -80 1580 0 1 {name=l156 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 1580 0 0 {name=MDS[0..2] l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1580 0 0 {name=l155 lab=enb}
-C {lab_pin.sym} 160 1550 0 1 {name=l156 lab=b[0..2]}
-C {lab_pin.sym} 160 1610 0 1 {name=l157 lab=vss}
-C {lab_pin.sym} 160 1580 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 120 1580 0 0 {name=l157 lab=enb}
+C {lab_pin.sym} 160 1550 0 1 {name=l158 lab=b[0..2]}
+C {lab_pin.sym} 160 1610 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 160 1580 0 1 {name=l160 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 340 1580 0 0 {name=CB[0..2] model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 340 1550 0 1 {name=l159 lab=b[0..2]}
-C {lab_pin.sym} 340 1610 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 340 1550 0 1 {name=l161 lab=b[0..2]}
+C {lab_pin.sym} 340 1610 0 1 {name=l162 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 1460 0 0 {name=MLP l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1460 0 0 {name=l161 lab=enb}
-C {lab_pin.sym} 620 1430 0 1 {name=l162 lab=vdd}
-C {lab_pin.sym} 620 1490 0 1 {name=l163 lab=en_late}
-C {lab_pin.sym} 620 1460 0 1 {name=l164 lab=vdd}
+C {lab_pin.sym} 580 1460 0 0 {name=l163 lab=enb}
+C {lab_pin.sym} 620 1430 0 1 {name=l164 lab=vdd}
+C {lab_pin.sym} 620 1490 0 1 {name=l165 lab=en_late}
+C {lab_pin.sym} 620 1460 0 1 {name=l166 lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1580 0 0 {name=MLN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 1580 0 0 {name=l165 lab=enb}
-C {lab_pin.sym} 620 1550 0 1 {name=l166 lab=en_late}
-C {lab_pin.sym} 620 1610 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 620 1580 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 580 1580 0 0 {name=l167 lab=enb}
+C {lab_pin.sym} 620 1550 0 1 {name=l168 lab=en_late}
+C {lab_pin.sym} 620 1610 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 620 1580 0 1 {name=l170 lab=vss}

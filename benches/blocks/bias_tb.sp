@@ -22,7 +22,6 @@ xrefcopy refdrain refgate refsupply refsupply sg13_hv_pmos w=10u l=5u ng=1 m=1
 xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 m=1
 crefgate refgate refmirror 2p
 crefcascode refcascode refmirror 2p
-cpin iref 0 1p
 
 XDUT vdd vss iref en vss vss vss en_out enb b0 b1 b2 o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 cenota_bias
 

@@ -23,7 +23,6 @@ xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 
 crefgate refgate refmirror 2p
 crefcascode refcascode refmirror 2p
 riref refsupply iref 100meg
-cpin iref vss 1p
 evcm vcm 0 vdd 0 0.5
 ven en 0 {vdd}
 vcode0 code0 0 {vdd*(code - 2*floor(code/2))}

@@ -17,7 +17,6 @@ xrefcopy refdrain refgate refsupply refsupply sg13_hv_pmos w=10u l=5u ng=1 m=1
 xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 m=1
 crefgate refgate refmirror 2p
 crefcascode refcascode refmirror 2p
-cpin iref 0 1p
 ven en 0 dc {vdd}
 vcode0 code0 0 dc {vdd}
 vcode1 code1 0 dc {vdd}
