@@ -43,10 +43,10 @@ T {three diodes pull an open en low,\n1.7 nA (ss) to 17 nA (ff) at vdd} -620 126
 T {18 fF holds stackp within 50 mV of vss\nwhen en falls slowly, 130 mV without} 440 870 0 0 0.2 0.2 {}
 T {100 fF slows the snap of the trigger,\nwhich stopped transients at the edge} 740 950 0 0 0.2 0.2 {}
 T {10 nA pull-downs, a tenth of\none output, off with en low} -880 1620 0 0 0.2 0.2 {}
-T {W/L 0.05 and 0.025 put the threshold\nnear vdd/2 and hold the crossing\ncurrent near 1.5 uA} -560 1640 0 0 0.2 0.2 {}
+T {W/L 0.05 and 0.025 put the threshold\nnear vdd/2; with MDN they hold the\ncrossing current to 1.2 uA (ss) to 2.7 uA (ff)} -560 1640 0 0 0.2 0.2 {}
 T {source on en_late, so b falls after enb;\nMDN limits the crossing current,\nMDP and MDS are small for little charge} -160 1640 0 0 0.2 0.2 {}
 T {100 fF slows b on an en edge, so\ncodeb stays within 85 mV of vss} 380 1630 0 0 0.2 0.2 {}
-T {en one inverter after enb} 640 1640 0 0 0.2 0.2 {}
+T {en one inverter after enb; the weak\nNMOS lets b fall after the OTA holds,\nor sw2 goes 0.32 V below vss at ff} 640 1640 0 0 0.2 0.2 {}
 T {CODE PINS} -860 1380 0 0 0.3 0.3 {}
 T {EN INPUT} -980 900 0 0 0.3 0.3 {}
 T {HOLDS} 2150 -70 0 0 0.3 0.3 {}
@@ -316,7 +316,7 @@ C {lab_pin.sym} -120 1580 0 0 {name=l153 lab=codeb[0..2]}
 C {lab_pin.sym} -80 1550 0 1 {name=l154 lab=b[0..2]}
 C {lab_pin.sym} -80 1610 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} -80 1580 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 1580 0 0 {name=MDS[0..2] l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 140 1580 0 0 {name=MDS[0..2] l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1580 0 0 {name=l157 lab=enb}
 C {lab_pin.sym} 160 1550 0 1 {name=l158 lab=b[0..2]}
 C {lab_pin.sym} 160 1610 0 1 {name=l159 lab=vss}
@@ -329,7 +329,7 @@ C {lab_pin.sym} 580 1460 0 0 {name=l163 lab=enb}
 C {lab_pin.sym} 620 1430 0 1 {name=l164 lab=vdd}
 C {lab_pin.sym} 620 1490 0 1 {name=l165 lab=en_late}
 C {lab_pin.sym} 620 1460 0 1 {name=l166 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1580 0 0 {name=MLN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1580 0 0 {name=MLN l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1580 0 0 {name=l167 lab=enb}
 C {lab_pin.sym} 620 1550 0 1 {name=l168 lab=en_late}
 C {lab_pin.sym} 620 1610 0 1 {name=l169 lab=vss}
