@@ -9,23 +9,30 @@ CENOTA OTA branch currents, leaves wired as in cenota_ota, fed by the bias block
 .param code=7
 
 * SUPPLY AND REFERENCES
-* iref comes from a supply of its own through the ladder fixture's 100 Mohm, so that both
-* parts of the power row can be read apart
+* iref comes from the ladder fixture's PMOS copy on a supply of its own, so that both parts of
+* the power row can be read apart
 vdd vdd 0 {vdd}
 vss vss 0 0
-vrefsupply refsupply 0 {vdd}
-iiref refsupply iref 1u
+vrefsupply refsupply 0 dc {vdd}
+vrefmirror refmirror 0 dc {vdd}
+iiref refcascode 0 dc 1u
+xrefdiode refgate refgate refmirror refmirror sg13_hv_pmos w=10u l=5u ng=1 m=1
+xrefdiodecascode refcascode refcascode refgate refmirror sg13_hv_pmos w=10u l=5u ng=1 m=1
+xrefcopy refdrain refgate refsupply refsupply sg13_hv_pmos w=10u l=5u ng=1 m=1
+xrefcopycascode iref refcascode refdrain refsupply sg13_hv_pmos w=10u l=5u ng=1 m=1
+crefgate refgate refmirror 2p
+crefcascode refcascode refmirror 2p
 riref refsupply iref 100meg
 evcm vcm 0 vdd 0 0.5
 ven en 0 {vdd}
-vcode0 b0 0 {vdd*(code - 2*floor(code/2))}
-vcode1 b1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcode2 b2 0 {vdd*floor(code/4)}
+vcode0 code0 0 {vdd*(code - 2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vdd*floor(code/4)}
 
 * BIAS BLOCK
 * ibias0 feeds the OTA, the other eleven outputs feed diodes as the OTAs that are not here
 vbiasblock vdd dbias 0
-xbias dbias vss iref en en_ota enb ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
+xbias dbias vss iref en code0 code1 code2 en_ota enb b0 b1 b2 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 cenota_bias
 xload1 ib1 ib1 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload2 ib2 ib2 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
 xload3 ib3 ib3 vss vss sg13_hv_nmos w=1u l=10u ng=1 m=1
