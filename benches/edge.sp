@@ -36,6 +36,23 @@ if restart > 0.05
   quit 1
 end
 
+* BIAS ON, OFF AND ON AGAIN
+* ib0, the OTA's bias diode, sits near 0.7 V while the bias runs and at vss while it is held, so a
+* filter that never enabled cannot pass the restart check above
+meas tran ibheld find v(ib0) at=1.05m
+if v(ib0)[0] < 0.4
+  echo "edge: the bias is not running before en falls"
+  quit 1
+end
+if v(ib0)[n] < 0.4
+  echo "edge: the bias is not running at 2.5 ms"
+  quit 1
+end
+if ibheld > 0.1
+  echo "edge: the bias is not held while en is low"
+  quit 1
+end
+
 * the worst node is found by benches/edge.py
 set filetype=binary
 write edge.raw

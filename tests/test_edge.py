@@ -35,9 +35,10 @@ def run_post(folder):
 
 
 def run_edge(node="0.8", inside="0.8", deep="0.8", node_when=FALL, inside_when=FALL,
-             deep_when=RISE, bufend="0.8"):
+             deep_when=RISE, bufend="0.8", bias=("0.7", "0", "0.7")):
     """benches/edge.sp on the OTA fixture with stand-in cells at 3.3 V, then benches/edge.py.
-    xota.node, xbias.inside and xota.xinner.deep each swing once to the given level."""
+    xota.node, xbias.inside and xota.xinner.deep each swing once to the given level, and ib0
+    takes the three levels of bias before, while and after en is low."""
     folder = pathlib.Path(tempfile.mkdtemp(prefix="edgetest"))
     fixture = (ROOT / "benches" / "ota_fixture.spice").read_text()
     cells = (CASES / "standin_edge_cells.spice.in").read_text()
@@ -49,6 +50,8 @@ def run_edge(node="0.8", inside="0.8", deep="0.8", node_when=FALL, inside_when=F
             cells = cells.replace(name + suffix, time)
         cells = cells.replace(f"{name} ", f"{level} ").replace(f"{name})", f"{level})")
     cells = cells.replace("BUFEND", bufend)
+    for name, level in zip(("IBSTART", "IBLOW", "IBEND"), bias):
+        cells = cells.replace(name, level)
     (folder / "cells.spice").write_text(cells)
 
     for include in (".include ../spice/cenota_ota.spice", ".include ../build/xschem/cenota_bias.spice"):
@@ -152,6 +155,21 @@ class Record(unittest.TestCase):
         deck, post, figures = run_edge(bufend="0.5")
         self.assertEqual(deck.returncode, 1)
         self.assertIsNone(post)
+
+    def test_bias_never_running_fails(self):
+        deck, post, figures = run_edge(bias=("0", "0", "0"))
+        self.assertEqual(deck.returncode, 1)
+        self.assertIn("not running before en falls", deck.stdout)
+
+    def test_bias_off_at_the_end_fails(self):
+        deck, post, figures = run_edge(bias=("0.7", "0", "0"))
+        self.assertEqual(deck.returncode, 1)
+        self.assertIn("not running at 2.5 ms", deck.stdout)
+
+    def test_bias_not_held_fails(self):
+        deck, post, figures = run_edge(bias=("0.7", "0.7", "0.7"))
+        self.assertEqual(deck.returncode, 1)
+        self.assertIn("not held while en is low", deck.stdout)
 
 
 if __name__ == "__main__":
