@@ -87,7 +87,10 @@ def source(config, row, root):
         script = root / words[0]
     if not script.is_file():
         raise TableError(f"bench {bench}: missing {script}")
-    found = set(re.findall(r"\b((?:node_|ota_)?fixture\.spice)\b", script.read_text()))
+    text = script.read_text()
+    found = set(re.findall(r"\b((?:node_|ota_)?fixture\.spice)\b", text))
+    if not found and re.search(r"^\.include \S*/cenota_bias\.spice\s*$", text, re.MULTILINE):
+        return "schematic bias block"
     if len(found) != 1:
         raise TableError(f"bench {bench}: {script} names {sorted(found) or 'no'} fixture")
     return FIXTURES[found.pop()]

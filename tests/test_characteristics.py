@@ -67,6 +67,29 @@ class KnownTable(unittest.TestCase):
         self.assertTrue(text.endswith("<!-- characteristics end -->\ntail\n"))
 
 
+class Netlist(unittest.TestCase):
+    def source_of(self, deck_text):
+        folder = pathlib.Path(tempfile.mkdtemp(prefix="netlist"))
+        (folder / "bench.sp").write_text(deck_text)
+        config = {"bench": [{"name": "bench", "deck": "bench.sp"}]}
+        try:
+            return characteristics.source(config, {"name": "row", "figure": "bench.x"}, folder)
+        finally:
+            shutil.rmtree(folder)
+
+    def test_bias_block_alone(self):
+        text = "* bias alone\n.include ../build/xschem/cenota_bias.spice\n.end\n"
+        self.assertEqual(self.source_of(text), "schematic bias block")
+
+    def test_fixture_wins_over_the_bias_block(self):
+        text = ".include ota_fixture.spice\n.include ../build/xschem/cenota_bias.spice\n"
+        self.assertEqual(self.source_of(text), "extracted OTA, schematic bias")
+
+    def test_no_netlist_fails(self):
+        with self.assertRaisesRegex(characteristics.TableError, "no' fixture|no fixture"):
+            self.source_of("* nothing included\n.end\n")
+
+
 class Refused(unittest.TestCase):
     def check_fails(self, runs, message, document=None):
         original = (CASE / "datasheet.md").read_text() if document is None else document
