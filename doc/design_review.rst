@@ -149,7 +149,7 @@ row says otherwise.
        within 10 us of en starting to fall.
      - breaks a row
      - Every diode-held gate of the OTA is held at its off rail by a switch from en or enb
-       (cenota_ota gains en and enb). The enable and power benches give each en edge as 21 breakpoints 0.5 us apart and use the sparse solver, because ngspice failed to converge on a step across the point where the holds take over, and KLU stalls once they are on (design note Disabled state and the en transient).
+       (cenota_ota gains en and enb). The enable and power benches gave each en edge as 21 breakpoints 0.5 us apart (one plain ramp since case 5-9) and use the sparse solver, because ngspice failed to converge on a step across the point where the holds take over, and KLU stalls once they are on (design note Disabled state and the en transient).
      - Bench enable (signoff sim): every node back within 20 mV of vcm 0.092 ms (tt), 0.099 ms (ss) and
        0.083 ms (ff) after en rises. Bench power: 10.5 nA (tt), 9.5 nA (ss) and 14.8 nA (ff) with en
        low, 2 ms to 12 ms after the edge, against the project's 100 nA.

@@ -40,9 +40,10 @@ alone stall with KLU.
 
 ## Bench fix
 
-The enable and power benches give each 10 us edge of en as 21 points 0.5 us apart (the same linear
+The enable and power benches gave each 10 us edge of en as 21 points 0.5 us apart (the same linear
 ramp, with breakpoints that keep every step across it short) and use the sparse solver, as the
-noise bench already does. The 82 ms enable bench then runs in about 3 minutes of one core at each
+noise bench already does. Since the trigger was drawn again they drive en with one plain ramp an
+edge (design note Plain en ramp at ss). The 82 ms enable bench then runs in about 3 minutes of one core at each
 corner.
 
 ## Noticed

@@ -69,12 +69,17 @@ The trigger's devices and the reason for each size:
 |---|---|---|
 | MSN1, MSN2 | 1/20 | long stack holds the crossing current near 3 uA on a 10 us en |
 | MSP1, MSP2 | 3/20 | three times wide, so both thresholds sit about vdd/2 |
-| MSNF, MSPF | 1/40 | weak feedback gives about 0.8 V of hysteresis |
+| MSNF, MSPF | 1/40 | weak feedback gives about 0.4 V of hysteresis |
 | MEP, MEN, MBP, MBN | 2/1, 1/1 | switch the holds of twelve OTAs in tens of ns |
 
-In a transient of the trigger alone with 1 pF on each output (scratch deck, schematic), the
-thresholds are 1.95 V and 1.14 V at ss, 2.10 V and 1.28 V at tt, and 2.27 V and 1.42 V at ff.
-The peak crossing current on a 10 us en is 2.6 uA, 3.5 uA and 4.1 uA, about 4 pC to 9 pC an
+In a transient of the trigger alone with 1 pF on each output (scratch deck, schematic), en crossed
+1.95 V and 1.14 V at ss, 2.10 V and 1.28 V at tt, and 2.27 V and 1.42 V at ff when the outputs
+switched. These are transient figures, delayed by the trigger's own switching on a fast edge, and
+they overstate the hysteresis. With a slow triangle on en and the bias block alone, the static
+thresholds of this trigger were 1.74 V and 1.35 V at ss, 1.88 V and 1.49 V at tt, and 2.02 V and
+1.63 V at ff, a hysteresis of about 0.39 V. The trigger has since been drawn again with short
+channels, and its static thresholds, measured by the threshold bench, are in the design note Logic
+pins. The peak crossing current on a 10 us en is 2.6 uA, 3.5 uA and 4.1 uA, about 4 pC to 9 pC an
 edge. At static en the trigger draws only leakage. `signoff sim benches/crossings.toml bias_tb
 --corner tt` on the working tree of commit 6963bc6 gives ibias_na = 101.46, idd_on_ua = 1.344,
 idd_off_na = 0.0033 and startup_us = 7.88.
@@ -116,8 +121,8 @@ ramp:
 | ff | 0.077 | 0.00010 | 68.0 (node 1: 61.4) |
 
 At ss the transient stopped with "timestep too small, trouble with node vdd" at 40.002 ms, 2 us
-into the fall. The bench therefore keeps its 21 breakpoints, and the power bench should keep its
-own too.
+into the fall. The bench therefore kept its 21 breakpoints, and the power bench its own, until
+the cause was found in the trigger (design note Plain en ramp at ss).
 
 With the 21 breakpoints, from `signoff sim signoff/cenota.toml enable --corner C` on commit
 6963bc6, on the extracted OTA and the bias block's schematic:

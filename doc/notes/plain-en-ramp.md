@@ -69,66 +69,51 @@ truncation error (trtol=1) or the 21 breakpoints avoid the stop only by keeping 
 
 ## Fix
 
-Each inner node of the trigger gets a MOS capacitor of 5/5 um:
+The trigger was drawn again for the edge and the logic pins (design notes Logic pins and
+Reference switch and the bias block's nets on an en edge), and the new one removes the cause:
 
-- CSP, an sg13_hv_pmos with its gate on stackp and drain, source and bulk on vdd. It gives about
-  110 fF while stackp is near vss (en high) and about 45 fF near vdd.
-- CSN, an sg13_hv_nmos with its gate on stackn and drain, source and bulk on vss. It gives about
-  108 fF while stackn is near 2 V (en low) and about 36 fF near vss.
+- MSP1 and MSP2 are now 0.45/3 um instead of 3/20 um, with the same W/L, so the gate charge that
+  a falling en puts on stackp is about 44 times smaller.
+- MCAP, a 2/2 um PMOS from stackp to vdd (about 18 fF), holds the node.
+- en reaches the trigger through RIN and CIN (1 Mohm and 0.5 pF), so that no edge at the pin
+  reaches the trigger faster than about 1 us.
 
-The values are the small-signal gate capacitance at ss and 0 C from a scratch AC deck. With them
-the fall at 2 ms takes stackp only to -1.4 mV (-322 mV before), and the node takes 1.37 us
-from its lowest point to 1.2 V (0.44 us before). trip crosses vdd/2 at en = 1.134 V falling and
-1.959 V rising, against 1.139 V and 1.958 V before.
-
-A cap_cmim of 8 x 8 um on each node cures the transient as well, but with the node shunts off
-(the bias block testbench, rshunt=1e30) the operating point at ss then fails gmin and source
-stepping. The transient fallback leaves the trigger disabled (ibias_na = 4e-6 against 100.93
-without the capacitors). The MOS capacitors have no internal node and leave that operating point
-as it was.
-
-The enable and power benches now drive en with one plain ramp per edge. They keep the sparse
-solver and their lengths of 82 ms and 24 ms.
+The enable and power benches drive en with one plain ramp per edge. They keep the sparse solver
+and their lengths of 82 ms and 24 ms.
 
 ## Results
 
-From `signoff sim signoff/cenota.toml BENCH --corner C` on commit 03f7552 with CSP and CSN added
-to the bias block's netlist (extracted OTA, schematic bias block), with the wall time of one
-core:
+On the built circuit (commit 54f5c20, extracted OTA, schematic bias block), `signoff sim
+signoff/cenota.toml enable --corner ss` runs through with one 10 us ramp an edge: settle_ms =
+0.170, amplitude_change_pct = 0.000028, disabled_cm_mv = 54.2. The same deck at ss with only the
+edge changed (plain ngspice on scratch copies, the tone at 50 Hz, the transient ending 0.1 ms
+after the edge starts):
 
-| Corner | settle_ms | amplitude_change_pct | disabled_cm_mv | Wall time |
-|---|---|---|---|---|
-| tt | 0.162 | 0.00026 | 58.3 | 294 s |
-| ss | 0.162 | 0.000021 | 50.5 | 302 s |
-| ff | 0.147 | 0.000056 | 68.3 | 247 s |
+| Edge | Start times | Result |
+|---|---|---|
+| 1 us fall | 1.0, 2.3, 2.9, 3.7 ms | runs through at every start |
+| 10 us fall | 1.0, 2.3, 2.9, 3.7 ms | runs through at every start |
+| 10 ns fall | 1.0, 2.3, 2.9, 3.7 ms | SWEEP_FALL_10NS |
+| 1 us rise | 1.0, 2.3, 2.9, 3.7 ms | SWEEP_RISE_1US |
 
-| Corner | power_uw | idd_off_na | Wall time |
+On the earlier trigger the 1 us falls at 1.0, 2.3, 2.9 and 3.7 ms had all stopped 0.25 us into
+the fall. The figures of the CI run are in the README.
+
+## First fix tried
+
+Before the trigger was drawn again, MOS capacitors of 5/5 um on both inner nodes of the earlier
+trigger (CSP, a PMOS from stackp to vdd, about 110 fF, and CSN, an NMOS from stackn to vss) were
+tried on copies of the bias block's netlist of commit 03f7552. They carried every plain ramp
+through:
+
+| Bench at ss | settle_ms | amplitude_change_pct | disabled_cm_mv |
 |---|---|---|---|
-| tt | 71.25 | 11.26 | 176 s |
-| ss | 63.38 | 10.16 | 203 s |
-| ff | 79.78 | 15.75 | 156 s |
+| enable, 10 us ramps | 0.162 | 0.000021 | 50.5 |
+| enable, 1 us ramps | 0.155 | 0.000039 | 50.3 |
+| enable, 10 ns edges | 0.154 | 0.00016 | 50.2 |
 
-These runs went three at a time on a machine shared with other work, so their wall times are
-high. The enable bench at ss alone took 229 s, and the same bench with the former 21 points an
-edge took 230 s on the same circuit, with the same figures.
-
-Scratch copies of the enable bench at ss with the same circuit, in which only the edges change:
-
-| Edges | settle_ms | amplitude_change_pct | disabled_cm_mv | Wall time |
-|---|---|---|---|---|
-| 1 us ramps | 0.155 | 0.000039 | 50.3 | 281 s |
-| 10 ns edges | 0.154 | 0.00016 | 50.2 | 274 s |
-
-`signoff sim benches/crossings.toml bias_tb --corner C` gives the same figures with and without
-the capacitors (tt: ibias_na = 101.46, startup_us = 7.88; ss: ibias_na = 100.93, startup_us =
-8.89).
-
-## Effect on the edge bench
-
-The edge bench now judges every node of the bias block as well. At ss with a 10 ns edge, without
-the capacitors, stackp goes 9.93 V below vss when en falls and stackn 6.50 V above vdd when en
-rises (`signoff sim signoff/cenota.toml edge --corner ss`, commit 03f7552, codes 3 and 7 alike).
-With CSP and CSN the worst nodes are stackp at 1.43 V above vdd and 1.10 V below vss, trip at
-1.25 V above vdd and stackn at 1.06 V below vss, still beyond the row's 300 mV. These are the
-kit's quasi-static model on a 10 ns edge, and they are left to the edge bench. With 10 us edges
-the capacitors change nothing there (643.7 mV at xota.xout_dn, below vss, with and without).
+A cap_cmim of 8 x 8 um on each node cured the transient as well, but with the node shunts off
+(the bias block testbench, rshunt=1e30) the operating point at ss then failed gmin and source
+stepping and the transient fallback left the trigger disabled. With a 10 ns edge at ss the
+earlier trigger's inner nodes still went 1.06 V to 1.43 V past the rails with CSP and CSN, so the
+trigger was redrawn instead.
