@@ -99,7 +99,7 @@ commit 1169b1d, against the model bench of that commit). The planted layout faul
 the b1 switch on the b0 track) was caught by LVS.
 
 The drawn OTA (signoff/cenota_ota.toml) has no DRC violation in the kit's deck, matches its
-schematic in LVS (140 devices, 15 ports) and covers 83,993 um2, 1.20 times the plan's 0.07 mm2. The
+schematic in LVS (144 devices, 15 ports) and covers 83,993 um2, 1.20 times the plan's 0.07 mm2. The
 project's rule check (layout/rule_check.py) puts every N+ area within 12.95 um of a substrate tie
 (LU.b, at most 20 um), finds no wide Metal1 within 1.22 um of another line, and leaves 0.110 um of
 margin on the wide Metal2 spacing and 0.260 um on Metal3. The crossing runs outside CI are in [Runs
@@ -122,24 +122,49 @@ the drawn-macro work builds them.
 | inp, inn | input | vcm +- 50 mV per side | 100 mVpp differential full scale |
 | outp, outn | output | vcm | integrator node 5, gate loads only, 0.5 pF per side included in C5 |
 | vcm | input | vdd/2 | common-mode reference, gates only |
-| iref | input | 1 uA into the pin | reference current, constant over temperature |
-| en | input | vdd logic, any edge from 10 ns to 10 us | high enables; squared once in the bias block; low cuts the reference and holds every bias node at its off rail |
-| code0, code1, code2 | input | vdd logic | static cutoff code |
+| iref | input | 1 uA into the pin | reference current, constant over temperature; the pin is opened with en low, so the source needs a compliance |
+| en | input | vdd logic, high at least 2.2 V, low at most 1.1 V, any edge from 10 ns to 10 us | high enables; low opens the reference path and holds every bias node at its off rail; always-on pull-down |
+| code0, code1, code2 | input | vdd logic, high at least 2.2 V, low at most 1.1 V | static cutoff code; pull-down while en is high; read as 0 while en is low |
+
+Every logic pin is squared once in the bias block, so that only full-swing signals reach the
+OTAs: en by a Schmitt trigger behind a 1 Mohm and 0.5 pF input filter, and each code pin by an
+inverter pair whose output is held low while en is low. The threshold bench (bias block alone,
+schematic, a slow triangle on each pin, `signoff sim signoff/cenota.toml thresholds --corner C` on
+commit 80fcb3d) gives these levels:
+
+| Pin | Corner | Rising threshold | Falling threshold | Pull-down at vdd | Supply current with the pin between its thresholds |
+|---|---|---|---|---|---|
+| en | tt, 3.3 V, 27 C | 1.88 V | 1.49 V | 6.8 nA | 3.21 uA |
+| en | ss, 3.0 V, 0 C | 1.73 V | 1.34 V | 1.7 nA | 2.65 uA |
+| en | ff, 3.6 V, 70 C | 2.03 V | 1.64 V | 17.1 nA | 3.70 uA |
+| code0 to code2 | tt | 1.54 V | 1.52 V | 10.4 nA | 3.11 uA |
+| code0 to code2 | ss | 1.42 V | 1.41 V | 10.1 nA | 2.58 uA |
+| code0 to code2 | ff | 1.64 V | 1.62 V | 10.7 nA | 4.11 uA |
+
+The supply current includes the bias block's own 1.4 uA with the pins at the rails. en's
+pull-down (three diode-connected long NMOS in series) is always on. Each code pin's pull-down is
+a 10 nA copy of the reference, so a disabled filter sinks nothing from code pins that the SoC
+keeps driven. With every pin left open, en_out and b0 to b2 stay low. A 1.2 V signal from the
+SoC's core falls between the thresholds, so the core must drive these pins through level shifters
+to the 3.3 V supply.
 
 The OTA (cenota_ota) has the ports vdd, vss, inp, inn, outp, outn, senp, senn, vcm, ibias, b0,
 b1, b2, en and enb. senp and senn are the CMFB sense inputs, tied to the node the OTA drives, so
 that a bench can open the common-mode loop. The bias block (cenota_bias) has the ports vdd, vss,
-iref, en, en_out, enb and ibias0 to ibias11. It squares en once with a Schmitt trigger, and its
-two outputs en_out and enb, the squared en and its complement, drive the en and enb of every OTA,
-so both polarities of every hold switch on one edge.
+iref, en, code0, code1, code2, en_out, enb, b0, b1, b2 and ibias0 to ibias11. Its outputs en_out
+and enb, the squared en and its complement, drive the en and enb of every OTA, so both polarities
+of every hold switch on one edge, and b0 to b2, the squared code pins, drive the code inputs of
+every OTA.
 
 ## Disabled state
 
-With en low the bias block cuts iref and its output mirrors, and every OTA holds each of its bias
+With en low a series switch in the bias block opens the reference path, so no current enters the
+iref pin, and a hold keeps the reference diodes, the output mirrors and the nodes between the
+mirrors and their cascodes off. The squared code outputs are held low. Every OTA holds each of its bias
 nodes at the rail that turns its devices off: the gates of M5 and its copies at vdd, of M6 and its
 copies at vss, pbias and the class-AB bias node vbp at vdd, ibias, vbn and the array gate at vss,
 and the diode-held gates of the b2 mirror, the CMFB mirrors and clamps and the output cascodes
-likewise. Each channel midpoint of the triode array (mid and the b0 and b1 midpoints) is held at
+likewise, and the drains of the CMFB's large-signal clamps at their rails. Each channel midpoint of the triode array (mid and the b0 and b1 midpoints) is held at
 vss as well, so that the channels cannot drag them below vss while the array gate falls (design
 note Enable edge). No bias node is left to leakage, so the disabled filter draws only off-state
 leakage and enabling it again is the power-up case.
@@ -160,14 +185,23 @@ The enable bench prints the worst drift of the five nodes over the 2 ms that en 
   fdafded it had not finished after the bench's 120 minutes (`signoff sim
   benches/tone_runs.toml long_transient_options --corner tt`). See the design note Long
   transients stop under KLU.
-- en may switch with any edge from 10 ns to 10 us. The bias block squares it, and no internal
-  node goes more than 0.3 V beyond either rail on either edge (project row enable_excursion).
+- en may switch with any edge from 10 ns to 10 us. The bias block squares it, and no net of an
+  OTA or of the bias block goes more than 0.3 V beyond either rail on either edge (project row
+  enable_excursion, taken over every node that the edge bench saves). A testbench can drive en
+  with one plain ramp: the enable and power benches do, at tt, ss and ff, on the sparse solver
+  (design note Plain en ramp at ss).
+- iref must come from a source with a compliance to the supply, such as a PMOS mirror output.
+  With en low the pin is open, and an ideal current source would drive it far beyond the rails.
+  The benches feed it from a cascoded sg13_hv_pmos copy on the reference's own supply, with
+  100 Mohm across it, and the power bench holds the open pin inside the rails (project row
+  iref_off).
 - code0 to code2 are static pins. The code is chosen once at trim and held; no bench switches
   it while the filter runs.
 - The noise figure is nominal: .noise runs without mismatch, so bias noise that matched devices
   cancel in the nominal circuit is not counted.
-- iref's supply is part of the filter's power: the power row adds the power that iref's source
-  delivers (through the fixture's 100 Mohm) to that of vdd.
+- iref's supply and the logic pins are part of the filter's power: the power row and the
+  disabled current add what iref's source delivers (its copy and the 100 Mohm across it) and
+  what the driven pins sink to the current of vdd.
 
 ## The drawn OTA
 
@@ -198,7 +232,7 @@ triode array on the right below it. The figure is made by layout/plot_layout.py.
 | layout/merge_fingers.py | merges the parallel fingers of the extracted OTA into devices with ng |
 | layout/rule_check.py | the project's own check of LU.b and the wide-metal spacing rules |
 | layout/plot_layout.py | the layout figure |
-| benches/ | signoff benches (plain ngspice decks), the trim-search command bench, the enable tone measurement and the configuration of the crossing runs (crossings.toml) |
+| benches/ | signoff benches (plain ngspice decks), the trim-search command bench, the enable tone measurement, the edge bench's worst-node search (edge.py), the logic-pin threshold bench (thresholds.sp) and the configuration of the crossing runs (crossings.toml) |
 | benches/blocks/ | one short testbench per leaf |
 | benches/review/ | the runs that close the design review findings, with their configuration |
 | signoff/ | the sign-off configurations (the ladder, and the drawn OTA alone), the locked limits and the pending list |
@@ -256,4 +290,4 @@ either tree and stops with a message when a curve file is missing.
   check before it reads that point, so no separate `op` is run.
 - Benches drive the input through the preamplifier's 10 kohm and 10 pF per side, feed vdd through
   10 ohm with 10 mVpp of 100 Hz ripple in transients, feed vcm through 10 kohm and iref from a
-  source with 100 Mohm in parallel, and load the outputs with 0.5 pF per side.
+  cascoded PMOS copy of 1 uA with 100 Mohm across it, and load the outputs with 0.5 pF per side.

@@ -38,7 +38,7 @@ g = 0.618, 1.618, 2.000, 1.618 and 0.618, each node capacitance is C = g Gm / (2
 | Block | Contents |
 |---|---|
 | cenota_ota | two class-AB buffers (cenota_buffer), the triode array with its gate replica and code switches (cenota_array), the output current copies (cenota_outstage), the differential-difference CMFB (cenota_cmfb) and the local bias mirrors |
-| cenota_bias | the reference mirror, twelve ibias outputs, and a Schmitt trigger that squares en into en_out and enb for every OTA |
+| cenota_bias | the reference switch and mirror, twelve ibias outputs, a Schmitt trigger that squares en into en_out and enb for every OTA, and the inverter pairs that square code0 to code2 into b0 to b2, with a pull-down on every logic pin |
 | capacitors | per node two cap_cmim halves with opposite plates on each side, and 1 pF to vss per side for the common-mode loops |
 
 ## Ports
@@ -49,9 +49,22 @@ g = 0.618, 1.618, 2.000, 1.618 and 0.618, each node capacitance is C = g Gm / (2
 | inp, inn | input | vcm +- 50 mV per side | 100 mVpp differential full scale |
 | outp, outn | output | vcm | node 5; gate loads only, 0.5 pF per side included in C5 |
 | vcm | input | vdd/2 | common-mode reference, gates only |
-| iref | input | 1 uA into the pin | reference current, constant over temperature |
-| en | input | vdd logic, any edge from 10 ns to 10 us | high enables; squared once in the bias block; low cuts the reference, holds every bias node at its off rail and the array midpoints at vss |
-| code0, code1, code2 | input | vdd logic | static cutoff code |
+| iref | input | 1 uA into the pin | reference current, constant over temperature; opened with en low, so the source needs a compliance to the supply |
+| en | input | vdd logic, high at least 2.2 V, low at most 1.1 V, any edge from 10 ns to 10 us | high enables; low opens the reference path, holds every bias node at its off rail and the array midpoints at vss; always-on pull-down |
+| code0, code1, code2 | input | vdd logic, high at least 2.2 V, low at most 1.1 V | static cutoff code; 10 nA pull-down while en is high; read as 0 while en is low |
+
+Every logic pin is squared once in the bias block, en by a Schmitt trigger behind a 1 Mohm and
+0.5 pF input filter, and each code pin by an inverter pair. Levels from the threshold bench (bias
+block alone, schematic, `signoff sim signoff/cenota.toml thresholds --corner C` on commit 80fcb3d):
+
+| Pin | Rising threshold (ss, tt, ff) | Falling threshold (ss, tt, ff) | Pull-down at vdd (ss, tt, ff) | Supply current, pin between thresholds (ss, tt, ff) |
+|---|---|---|---|---|
+| en | 1.73, 1.88, 2.03 V | 1.34, 1.49, 1.64 V | 1.7, 6.8, 17.1 nA | 2.65, 3.21, 3.70 uA |
+| code0 to code2 | 1.42, 1.54, 1.64 V | 1.41, 1.52, 1.62 V | 10.1, 10.4, 10.7 nA | 2.58, 3.11, 4.11 uA |
+
+The supply current includes the bias block's own 1.4 uA with the pins at the rails. With every pin
+left open, en_out and b0 to b2 stay low. A 1.2 V signal from the SoC's core falls between the
+thresholds, so the core must drive these pins through level shifters to the 3.3 V supply.
 
 ## Operating conditions
 
@@ -171,7 +184,7 @@ devices cancel in the nominal circuit is not counted.
   about four times the standby current when the follower is cut off.
 - The array gates follow the array midpoint through a diode replica, and a matched copy of its
   current is sunk at the midpoint, so the replica current does not reach the buffers.
-- A disabled state: with en low the bias block cuts iref, and every OTA holds each diode-held
+- A disabled state: with en low a series switch opens the reference path, and every OTA holds each diode-held
   bias node at the rail that turns its devices off, and holds the array midpoints at vss so that
   no node goes below vss on the edge. No bias node is left to leakage, so the disabled filter
   draws only leakage (at most 15.7 nA at ff, CI run of commit c8ea423) and enabling it again is the
