@@ -93,8 +93,8 @@ after the edge starts):
 |---|---|---|
 | 1 us fall | 1.0, 2.3, 2.9, 3.7 ms | runs through at every start |
 | 10 us fall | 1.0, 2.3, 2.9, 3.7 ms | runs through at every start |
-| 10 ns fall | 1.0, 2.3, 2.9, 3.7 ms | SWEEP_FALL_10NS |
-| 1 us rise | 1.0, 2.3, 2.9, 3.7 ms | SWEEP_RISE_1US |
+| 10 ns fall | 1.0, 2.3, 2.9, 3.7 ms | runs through at every start |
+| 1 us rise, from en low | 1.0, 2.3, 2.9, 3.7 ms | runs through at every start |
 
 On the earlier trigger the 1 us falls at 1.0, 2.3, 2.9 and 3.7 ms had all stopped 0.25 us into
 the fall. The figures of the CI run are in the README.
