@@ -346,3 +346,90 @@ this one, and the review decks (`make review`) and the crossing runs were not ma
      - unstated condition
      - The README and the datasheet state that the noise figure is nominal.
      - The noise row of the CI run (nominal, at tt, ss and ff).
+
+Fifth review
+------------
+
+A review of the landed enable edge and logic pins, made on copies of the CI decks rerun with every
+node saved. Cases 5-1 to 5-3, 5-7 and 5-9 are built here. The preamplifier's cases (5-4 to 5-6 and
+5-8) wait for the preamplifier, which signoff/pending lists. Figures of ladder and edge benches
+come from the drawn OTA as extracted with its fingers merged, the bias block and the capacitor
+banks as schematics; the threshold bench runs the bias block's schematic alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 10 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix built
+     - Run that covers it
+   * - 5-1
+     - The edge bench took its figure from eight listed nodes. With every node saved, the output
+       stage's diode nodes went 0.64 V to 0.86 V below vss and 0.45 V to 0.69 V above vdd when en
+       rose, from 33.5 fF and 36.0 fF of en and enb tracks in the drawn OTA, and the CMFB clamp
+       drains and the bias block's mirror outputs reached 0.30 V to 0.41 V past a rail when en
+       fell. The earlier trigger's inner nodes went volts past the rails on a 10 ns edge.
+     - breaks a row
+     - The edge bench saves every node, and benches/edge.py takes the worst net of the OTA and the
+       bias block and prints it. The diode nodes run on short tracks beside the supply tracks, the
+       cascode bias tracks lie apart, the CMFB clamp drains and the bias block's mirror outputs
+       have holds, and the trigger was drawn again with short channels behind a 1 Mohm and 0.5 pF
+       input filter (design notes Enable excursion and Reference switch and the bias block's nets
+       on an en edge).
+     - Bench edge (`signoff sim signoff/cenota.toml edge --corner tt,ss,ff` on commit c5c6d7e,
+       codes 3 and 7, 10 ns and 10 us, both edges in each run): 157.1 mV to 193.1 mV against
+       300 mV, the worst net the array midpoint at every point; every net of the bias block stays
+       within 58 mV of the rails. The figures of the CI run are in the README.
+   * - 5-2
+     - With en low a 2/1 um NMOS shunted iref to vss, so the SoC's 1 uA kept flowing: 1,033 nA
+       (3.41 uW) from iref's supply against 11.2 nA from vdd at tt, while the documents said en
+       low cuts the reference.
+     - breaks a row
+     - A series switch (MSW, gate en_out) opens the reference path and a hold keeps the reference
+       diodes off. idd_off counts vdd, iref's supply and the driven logic pins together.
+     - Bench power (`signoff sim signoff/cenota.toml power --corner tt,ss,ff` on commit dfb9457):
+       idd_off 12.1 nA (tt), 10.9 nA (ss) and 17.1 nA (ff) against 100 nA, of which iref's supply
+       gives 33 pA to 41 pA.
+   * - 5-3
+     - The code pins drove the array switches directly, whose sources sit near 0.86 V, so a code
+       pin at 1.2 V gave code 0's Gm for codes 0 to 3 and at 1.5 V stepped Gm by 2% to 4% instead
+       of 13% to 40%. en at 1.2 V never enabled the filter. No pin had a pull-down.
+     - breaks a row
+     - Every logic pin is squared once in the bias block, en by the Schmitt trigger and each code
+       pin by an inverter pair held low while en is low, and has a weak pull-down. The README and
+       the datasheet give the thresholds and say that a 1.2 V core drives the pins through level
+       shifters (design note Logic pins).
+     - Bench thresholds (`signoff sim signoff/cenota.toml thresholds --corner tt,ss,ff` on commit
+       c5c6d7e): highest rising threshold 2.03 V (en, ff) against at most 2.2 V, lowest falling
+       threshold 1.34 V (en, ss) against at least 1.1 V, largest pull-down 17.1 nA (en, ff)
+       against 20 nA, squared outputs below 1 uV with every pin open. The sweep bench gives the
+       same code table as before (166.96 Hz to 370.92 Hz at tt).
+   * - 5-7
+     - With the reference path open, the fixtures' ideal 1 uA with 100 Mohm in parallel would
+       drive the iref pin about 100 V high, and code pins held high by the SoC would sink their
+       pull-down currents into a disabled filter without being counted.
+     - breaks a row
+     - Every fixture feeds iref from a cascoded sg13_hv_pmos copy on the reference's own supply,
+       whose diodes take the ideal 1 uA from a separate source. The code pins' pull-downs are
+       copies of the reference, off while en is low, and the power bench counts the pins'
+       currents. The project row iref_off holds the open pin inside the rails.
+     - Bench power on commit dfb9457: the pins sink 27 pA to 33 pA with en low and codes at vdd,
+       and the open iref pin sits at the reference supply, at most 5.0 mV above vdd at the troughs
+       of the supply ripple, against 300 mV.
+   * - 5-9
+     - The trimmed ladder at ss with en falling over one plain ramp stopped with "timestep too
+       small, trouble with node vdd" 0.3 us into a 1 us ramp and 2 us into a 10 us ramp, so the
+       enable and power benches gave each edge as 21 steps.
+     - breaks a user's bench
+     - The cause was the earlier trigger's node stackp, which floated while en was high and was
+       pulled below vss by the gates of two 3/20 um devices, then lifted 1.5 V in 0.3 us once they
+       conducted. The redrawn trigger has 44 times less gate charge on that node, a capacitor on
+       it and an input filter, and the enable and power benches drive en with one plain ramp
+       (design note Plain en ramp at ss).
+     - Bench enable at ss on commit 54f5c20 with one 10 us ramp an edge: settle_ms 0.170. Scratch
+       copies of that deck at ss with 1 us and 10 us falls, 10 ns falls and 1 us rises, each
+       started at 1.0, 2.3, 2.9 and 3.7 ms, all run through; the earlier trigger had stopped on
+       every 1 us fall of that set. The CI run drives both benches with one plain ramp at tt, ss
+       and ff.
