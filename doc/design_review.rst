@@ -378,7 +378,7 @@ banks as schematics; the threshold bench runs the bias block's schematic alone.
        have holds, and the trigger was drawn again with short channels behind a 1 Mohm and 0.5 pF
        input filter (design notes Enable excursion and Reference switch and the bias block's nets
        on an en edge).
-     - Bench edge (`signoff sim signoff/cenota.toml edge --corner tt,ss,ff` on commit c5c6d7e,
+     - Bench edge (`signoff sim signoff/cenota.toml edge --corner tt,ss,ff` on commit 54f5c20,
        codes 3 and 7, 10 ns and 10 us, both edges in each run): 157.1 mV to 193.1 mV against
        300 mV, the worst net the array midpoint at every point; every net of the bias block stays
        within 58 mV of the rails. The figures of the CI run are in the README.
@@ -402,7 +402,7 @@ banks as schematics; the threshold bench runs the bias block's schematic alone.
        the datasheet give the thresholds and say that a 1.2 V core drives the pins through level
        shifters (design note Logic pins).
      - Bench thresholds (`signoff sim signoff/cenota.toml thresholds --corner tt,ss,ff` on commit
-       c5c6d7e): highest rising threshold 2.03 V (en, ff) against at most 2.2 V, lowest falling
+       54f5c20): highest rising threshold 2.03 V (en, ff) against at most 2.2 V, lowest falling
        threshold 1.34 V (en, ss) against at least 1.1 V, largest pull-down 17.1 nA (en, ff)
        against 20 nA, squared outputs below 1 uV with every pin open. The sweep bench gives the
        same code table as before (166.96 Hz to 370.92 Hz at tt).
