@@ -1,10 +1,8 @@
-import os
 import pathlib
-import subprocess
-import sys
 import tempfile
 import unittest
 
+from tests import decks
 from tests.decks import run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -23,15 +21,7 @@ def instance_ports(fixture, instance, cell):
 
 
 def run_post(folder):
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "edge.py")],
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            figures[name] = float(value)
-    return result, figures
+    return decks.run_post(ROOT / "benches" / "edge.py", folder)
 
 
 def run_edge(node="0.8", inside="0.8", deep="0.8", node_when=FALL, inside_when=FALL,

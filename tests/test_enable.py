@@ -1,12 +1,9 @@
 import math
-import os
 import pathlib
-import subprocess
-import sys
 import tempfile
 import unittest
 
-from tests.decks import run_deck
+from tests.decks import run_deck, run_post
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -18,14 +15,7 @@ def run_enable(lines=None, source=None):
         (folder / "enable.dat").write_text(source.read_text())
     elif lines is not None:
         (folder / "enable.dat").write_text("\n".join(lines) + "\n")
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "enable.py")],
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return run_post(ROOT / "benches" / "enable.py", folder)
 
 
 def run_enable_deck(drifts):
