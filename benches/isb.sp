@@ -30,6 +30,8 @@ while k < 3
   let vh = vs/2
   let bit = vs
   alter vsup dc = $&vs
+  alter vrefsupply dc = $&vs
+  alter vrefmirror dc = $&vs
   alter vvcm dc = $&vh
   alter ven dc = $&vs
   alter vcode0 dc = $&bit

@@ -79,6 +79,7 @@ let supplyvalue = $supply
 let halfsupply = supplyvalue/2
 alter vsup dc = $&supplyvalue
 alter vrefsupply dc = $&supplyvalue
+alter vrefmirror dc = $&supplyvalue
 alter vvcm dc = $&halfsupply
 alter vincm dc = $&halfsupply
 alter ven dc = $&supplyvalue
