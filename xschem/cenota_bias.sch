@@ -40,6 +40,7 @@ T {opens the reference with en low,\n2 mV at 1 uA} 140 380 0 0 0.2 0.2 {}
 T {hold pr and po at vdd so that the\ncascodes cannot lift them on en falling;\nsmallest device, little charge on en rising} 2200 330 0 0 0.2 0.2 {}
 T {1 Mohm and 0.5 pF: a 10 ns en\nreaches the trigger in about 1 us} -980 1160 0 0 0.2 0.2 {}
 T {three diodes pull an open en low,\n1.7 nA (ss) to 17 nA (ff) at vdd} -620 1260 0 0 0.2 0.2 {}
+T {about 110 fF keeps stackn from a step\nthat stops the transient as en rises} 800 1110 0 0 0.2 0.2 {}
 T {18 fF holds stackp within 50 mV of vss\nwhen en falls slowly, 130 mV without} 440 870 0 0 0.2 0.2 {}
 T {100 fF slows the snap of the trigger,\nwhich stopped transients at the edge} 740 950 0 0 0.2 0.2 {}
 T {10 nA pull-downs, a tenth of\none output, off with en low} -880 1620 0 0 0.2 0.2 {}
@@ -288,6 +289,11 @@ C {lab_pin.sym} 380 820 0 0 {name=l131 lab=stackp}
 C {lab_pin.sym} 420 790 0 1 {name=l132 lab=vdd}
 C {lab_pin.sym} 420 850 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 420 820 0 1 {name=l134 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 1070 0 0 {name=MCAPN l=5u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1070 0 0 {name=l200 lab=stackn}
+C {lab_pin.sym} 780 1040 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 780 1100 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 780 1070 0 1 {name=l203 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 700 900 0 0 {name=CTRIP model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 870 0 1 {name=l135 lab=trip}
 C {lab_pin.sym} 700 930 0 1 {name=l136 lab=vss}

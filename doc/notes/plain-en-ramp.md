@@ -81,9 +81,30 @@ Reference switch and the bias block's nets on an en edge), and the new one remov
 The enable and power benches drive en with one plain ramp per edge. They keep the sparse solver
 and their lengths of 82 ms and 24 ms.
 
+## The rising edge
+
+The first whole CI run with the redrawn trigger (commit 060c023) stopped the enable bench at tt
+with "timestep too small, trouble with node vdd" at 42.0054 ms, 5.4 us into the rising ramp. It is
+the mirror case of the falling one. With en low, stackn (between MSN1 and MSN2) is held only by
+MSNF near vdd less a threshold, with a few fF of its own. As en rises, MSN1 turns on and pulls
+stackn down from 2.3 V to 1.06 V in the last steps before the stop (a copy of the CI deck with the
+trigger's nodes saved), while trip has not yet moved. Copies of the CI deck at tt with one change
+each (plain ngspice, commit 060c023):
+
+| Change | Result |
+|---|---|
+| none | stops at 42.0054 ms |
+| a 2/2 um NMOS (about 18 fF) from stackn to vss, the size of MCAP | stops at 42.0052 ms |
+| the en pull-down stack removed | stops at 42.0055 ms |
+| RIN as an ideal 1 Mohm in place of rhigh | stops at 42.0049 ms |
+| trtol=1 | runs through |
+| a 5/5 um NMOS (about 110 fF) from stackn to vss | runs through, settle_ms = 0.163 |
+
+MCAPN, the 5/5 um NMOS, is now in the bias block.
+
 ## Results
 
-On the built circuit (commit 54f5c20, extracted OTA, schematic bias block), `signoff sim
+On commit 54f5c20 (extracted OTA, schematic bias block, before MCAPN), `signoff sim
 signoff/cenota.toml enable --corner ss` runs through with one 10 us ramp an edge: settle_ms =
 0.170, amplitude_change_pct = 0.000028, disabled_cm_mv = 54.2. The same deck at ss with only the
 edge changed (plain ngspice on scratch copies, the tone at 50 Hz, the transient ending 0.1 ms
