@@ -39,14 +39,13 @@ iref, en ---> cenota_bias ---> ibias0..11, one per OTA        code[2:0], vcm ---
 
 ## Results
 
-The figures below come from the whole CI run (`bash .ci/run` with an empty HOME) on a clean clone of
-commit c8ea423. Both `signoff run signoff/cenota.toml` and `signoff run signoff/cenota_ota.toml`
-ended in SIGNOFF PASS, all three planted faults were caught, the project's tests gave 188 passed and
-0 failed, and the rule check passed. The last whole CI run, on a clean clone of commit e90c87c
-(which changes only the tests' deck helper, documents, bench comments and the pending list after
-c8ea423), gave the same verdicts and the same characteristics table, and took 25 minutes 44 seconds
-(1,544 s) on 8 cores with nothing else running, within the project's 30 minutes. The ladder's rows
-took 1,277 s of it; their longest single run, the start-up bench at ff on KLU (548 s), ended last.
+The figures below come from the whole CI run (`bash .ci/run` with an empty HOME and the shared
+lock beside the clone) on a clean clone of commit 8392603. Both `signoff run
+signoff/cenota.toml` (34 of 34 specification items) and `signoff run signoff/cenota_ota.toml`
+ended in SIGNOFF PASS, the lock check passed, all three planted faults were caught, the project's
+tests gave 207 passed and 0 failed, and the rule check passed. The run took 24 minutes 30 seconds
+(1,470 s) on 8 cores with nothing else running, within the project's 30 minutes; the ladder's rows
+took 1,232 s of it and the two circuit faults 151 s.
 The [CENOTA datasheet](doc/datasheet.md) gives every row with its minimum, typical and maximum over
 the corners, generated from the same runs, with the typical curves and the leaf schematics.
 
@@ -61,7 +60,7 @@ the extracted OTA ladder.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff after trim | 200 Hz to 300 Hz | 225.1 Hz to 278.3 Hz | ff 70 C 3.0 V, tt 0 C 3.6 V | extracted OTA | met |
+| -3 dB cutoff after trim | 200 Hz to 300 Hz | 225.1 Hz to 278.4 Hz | ff 70 C 3.0 V, tt 0 C 3.6 V | extracted OTA | met |
 | attenuation at 1 kHz | at least 45 dB | 57.3 dB | tt 0 C 3.6 V | extracted OTA | met |
 | passband gain at 10 Hz | -1 dB to 1 dB | -0.013 dB | ff 70 C 3.6 V | extracted OTA | met |
 | code span (code 7 over code 0) | 2.0 to 2.45 | 2.222 | tt | extracted OTA | met |
@@ -69,25 +68,30 @@ the extracted OTA ladder.
 | smallest code step | at least 5% | 10.6% | tt | extracted OTA | met |
 | HD3, 100 mVpp at 50 Hz | at least 40 dB (50 dB stretch at tt) | 61.0 dB (68.1 dB at tt) | ff | extracted OTA | met |
 | input-referred noise, 0.5 Hz to 250 Hz, nominal (no mismatch) | at most 300 uVrms | 95.1 uVrms | ff | extracted OTA | met |
-| differential PSRR at 100 Hz, ten samples | at least 40 dB (60 dB stretch at tt) | 78.6 dB (80.3 dB at tt) | ff sample 1 | extracted OTA | met |
-| untrimmed output offset, ten samples a corner | reported | 0.07 mV to 16.0 mV | | extracted OTA | measured |
-| CMFB loop phase margin, every code | at least 55 deg | 81.9 deg | ff code 1 | extracted OTA | met |
+| differential PSRR at 100 Hz, ten samples | at least 40 dB (60 dB stretch at tt) | 79.3 dB (80.0 dB at tt) | ff sample 8 | extracted OTA | met |
+| untrimmed output offset, ten samples a corner | reported | 0.19 mV to 19.4 mV | | extracted OTA | measured |
+| CMFB loop phase margin, every code | at least 55 deg | 81.9 deg | ff code 3 | extracted OTA | met |
 | buffer peaking, codes 0 and 7 | at most 1 dB | 0.000001 dB | ss code 0 | extracted OTA | met |
-| start-up to 20 mV of vcm | at most 5 ms | 0.369 ms | ss | extracted OTA | met |
-| power at code 7, iref's supply counted | at most 80 uW | 71.24 uW (67.86 uW from vdd, 3.39 uW from iref's supply) | tt | extracted OTA | met |
-| power budget, the same figure | at most 72 uW | 71.24 uW | tt | extracted OTA | met (project row) |
+| start-up to 20 mV of vcm | at most 5 ms | 0.378 ms | ss | extracted OTA | met |
+| power at code 7, iref's supply and the logic pins counted | at most 80 uW | 71.37 uW (67.86 uW from vdd, 3.39 uW from iref's supply, 0.13 uW into the pins) | tt | extracted OTA | met |
+| power budget, the same figure | at most 72 uW | 71.37 uW | tt | extracted OTA | met (project row) |
 | model cutoff against transistors, worst code | at most 5% | 1.93% (1.44% at tt) | ff | model against the extracted OTA ladder | met |
-| model common mode at every code of its transistor sweep | at most 20 mV | 3.54 mV | ff | extracted OTA | met (project row) |
+| model common mode at every code of its transistor sweep | at most 20 mV | 3.57 mV | ss | extracted OTA | met (project row) |
 | OTA gm at code 7 over code 0 (cenota_ota) | 2.0 to 2.45 | 2.180 to 2.207 | ff | extracted OTA | met |
 | recovery after 1 ms at vss | at most 5 ms | 0.140 ms | ss | extracted OTA | met (project row) |
-| en low for 2 ms, node common modes back | at most 5 ms | 0.162 ms | tt | extracted OTA | met (project row) |
+| en low for 2 ms, node common modes back | at most 5 ms | 0.170 ms | ss | extracted OTA | met (project row) |
 | en low for 2 ms, tone amplitude 20 ms later | at most 1% | 0.0003% | tt | extracted OTA | met (project row) |
-| en low for 2 ms, common-mode drift of the worst of the five nodes | reported | 50.5 mV to 68.3 mV | ff | extracted OTA | measured |
-| worst node beyond a rail during an en edge (10 ns and 10 us, codes 3 and 7) | at most 300 mV | 193.6 mV (mid, below vss) | ff code 7, 10 us | extracted OTA | met (project row) |
-| supply current with en low | at most 100 nA | 15.7 nA | ff | extracted OTA | met (project row) |
-| buffer standby current over 3.0 V to 3.6 V | at most 20% | 1.4% | ss | extracted OTA | met (project row) |
-| supply injection of one OTA, ten samples | at most 70 pA/V | 6.0 pA/V | ff sample 1 | extracted OTA | met (project row) |
-| node common modes before each measurement | at most 20 mV | 9.5 mV | ss psrr sample 6 | extracted OTA | met (project rows) |
+| en low for 2 ms, common-mode drift of the worst of the five nodes | reported | 54.2 mV to 64.2 mV | ff | extracted OTA | measured |
+| worst net of the OTA and the bias block beyond a rail during an en edge, every node saved (10 ns and 10 us, codes 3 and 7, falling and rising) | at most 300 mV | 193.2 mV (xota.xarray_mid, below vss, en falling) | ff code 7, 10 us | extracted OTA | met (project row) |
+| current with en low from vdd, iref's supply and the driven pins | at most 100 nA | 17.1 nA (17.06 nA from vdd, 41 pA from iref's supply, 33 pA into the pins) | ff | extracted OTA | met (project row) |
+| open iref pin beyond a rail with en low | at most 300 mV | 5.0 mV (above vdd at the ripple's troughs) | ss | extracted OTA | met (project row) |
+| highest rising threshold of any logic pin | at most 2.2 V | 2.03 V (en) | ff | schematic bias block | met (project row) |
+| lowest falling threshold of any logic pin | at least 1.1 V | 1.34 V (en) | ss | schematic bias block | met (project row) |
+| squared outputs with every pin open | at most 0.3 V | 0.74 uV | ff | schematic bias block | met (project row) |
+| largest pull-down current with its pin at vdd | at most 20 nA | 17.1 nA (en) | ff | schematic bias block | met (project row) |
+| buffer standby current over 3.0 V to 3.6 V | at most 20% | 1.9% | ss | extracted OTA | met (project row) |
+| supply injection of one OTA, ten samples | at most 70 pA/V | 7.0 pA/V | ff sample 5 | extracted OTA | met (project row) |
+| node common modes before each measurement | at most 20 mV | 11.7 mV | ss psrr sample 5 | extracted OTA | met (project rows) |
 
 At tt the eight codes give 167.0, 189.4, 211.8, 234.3, 263.4, 299.0, 334.8 and 370.9 Hz, and the
 trim search picks code 4 at tt, 5 at ss and 2 at ff. The two planted circuit faults were caught by
@@ -111,8 +115,8 @@ Three recorded attempts brought it from 99,729 um2 to 82,950 um2 before the buff
 added 1,043 um2, and the design note Area of the drawn OTA puts the floor near 71,900 um2 unless
 the CMFB and the band rows are drawn again. It is a budget of the plan, not a row of the
 specification, so signoff does not judge it. The list also names the two blocks not drawn yet,
-the bias block and the whole filter as a macro, whose locked limits no configuration judges until
-the drawn-macro work builds them.
+the bias block and the whole filter as a macro, whose locked limits no configuration judges yet,
+and the two parts of the specification not built yet, the EEG range and the preamplifier.
 
 ## Ports
 
