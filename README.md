@@ -45,7 +45,8 @@ signoff/cenota.toml` (34 of 34 specification items) and `signoff run signoff/cen
 ended in SIGNOFF PASS, the lock check passed, all three planted faults were caught, the project's
 tests gave 207 passed and 0 failed, and the rule check passed. The run took 24 minutes 30 seconds
 (1,470 s) on 8 cores with nothing else running, within the project's 30 minutes; the ladder's rows
-took 1,232 s of it and the two circuit faults 151 s.
+took 1,232 s of it and the two circuit faults 151 s. The commits after it change only documents,
+figures and the wording of the excursion row.
 The [CENOTA datasheet](doc/datasheet.md) gives every row with its minimum, typical and maximum over
 the corners, generated from the same runs, with the typical curves and the leaf schematics.
 
