@@ -112,7 +112,7 @@ class WorstNode(unittest.TestCase):
 class Record(unittest.TestCase):
     def test_model_nodes_are_left_out(self):
         folder = pathlib.Path(tempfile.mkdtemp(prefix="edgeraw"))
-        (folder / "edge.raw").write_text((CASES / "edge_internal.raw").read_text())
+        (folder / "edge.raw").write_text((CASES / "edge_record.txt").read_text())
         result, figures = run_post(folder)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertAlmostEqual(figures["excursion_mv"], 120, delta=1e-6)
@@ -127,7 +127,7 @@ class Record(unittest.TestCase):
 
     def test_cut_record_fails(self):
         folder = pathlib.Path(tempfile.mkdtemp(prefix="edgeraw"))
-        text = (CASES / "edge_internal.raw").read_text()
+        text = (CASES / "edge_record.txt").read_text()
         (folder / "edge.raw").write_text(text[:-60])
         result, figures = run_post(folder)
         self.assertEqual(result.returncode, 1)
@@ -135,7 +135,7 @@ class Record(unittest.TestCase):
 
     def test_record_without_vdd_fails(self):
         folder = pathlib.Path(tempfile.mkdtemp(prefix="edgeraw"))
-        text = (CASES / "edge_internal.raw").read_text().replace("v(vdd)", "v(vdd2)")
+        text = (CASES / "edge_record.txt").read_text().replace("v(vdd)", "v(vdd2)")
         (folder / "edge.raw").write_text(text)
         result, figures = run_post(folder)
         self.assertEqual(result.returncode, 1)
